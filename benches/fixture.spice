@@ -1,0 +1,25 @@
+* Mixer testbench fixture
+.param frf=2.445e9 flo=2.44e9
+
+* reference: 0.5 V across 10 kohm of res_high_po, mirrored into iref
+xrref nref nsense 0 sky130_fd_pr__res_high_po_0p69 l=20.12
+vsense nsense 0 0
+fref vdd iref vsense 1
+
+* RF and LO, 50 ohm a side
+vrfp rfsp 0 dc 0 sin(0 {arf/2} {frf})
+vrfn rfsn 0 dc 0 sin(0 {-arf/2} {frf})
+rrfp rfsp rfp 50
+rrfn rfsn rfn 50
+vlop losp 0 dc 0 sin(0 {alo/2} {flo})
+vlon losn 0 dc 0 sin(0 {-alo/2} {flo})
+rlop losp lop 50
+rlon losn lon 50
+
+* baseband filter inputs
+cifp ifp 0 2p
+cifn ifn 0 2p
+
+* load unit at 100 uA, to read I_q from the load drop
+xrcal ncal 0 0 sky130_fd_pr__res_high_po_2p85 l=21.55
+ical 0 ncal 100u

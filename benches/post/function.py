@@ -1,0 +1,31 @@
+"""Function bench: gain after the start-up, and the quad current settling."""
+
+from islbleed import bench, measure
+
+WINDOW_START = 260e-9
+
+
+def figures():
+    data = bench.load("function.txt", ["v(ifp)", "v(ifn)", "v(rfp)", "v(rfn)", "v(vdd)", "v(ncal)",
+                                       "v(xdut.xcore.outp)", "v(xdut.xcore.outn)", "v(xdut.xcore.dp)"])
+    time = data["time"]
+    stop = WINDOW_START + bench.IF_PERIOD
+
+    # settle the quad current through the LO ripple
+    drop = data["v(vdd)"] - 0.5 * (data["v(xdut.xcore.outp)"] + data["v(xdut.xcore.outn)"])
+    edges, drop_mean = bench.lo_average(time, drop, 20e-9, stop)
+    final = measure.window_mean(time, drop, WINDOW_START, stop)
+    settled = measure.settling_time(edges, drop_mean, tolerance=0.01, final=final)
+    if settled > WINDOW_START:
+        raise measure.MeasurementError(
+            f"I_q settles at {settled * 1e9:.1f} ns, after the window starts at {WINDOW_START * 1e9:.0f} ns")
+
+    return [
+        ("conv_gain_db", bench.conversion_gain(data, WINDOW_START)),
+        ("iq_settle_ns", settled * 1e9),
+        ("iq_ma", bench.quad_current(data, WINDOW_START, stop) * 1e3),
+        ("dp_mean_v", measure.window_mean(time, data["v(xdut.xcore.dp)"], WINDOW_START, stop)),
+    ]
+
+
+bench.main(figures)

@@ -1,0 +1,20 @@
+islbleed supply current
+.include $ROOT/cells/islbleed.spice
+.include $ROOT/benches/fixture.spice
+
+* RF at rest, LO running
+.param arf=0 alo=0.4
+
+vdd vdd 0 {vdd}
+vref nref 0 0.5
+xdut rfp rfn lop lon ifp ifn iref vdd 0 islbleed
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save i(vdd) v(vdd) v(ncal) v(xdut.xcore.outp) v(xdut.xcore.outn) v(xdut.xcore.dp) v(xdut.xcore.dn)
+tran 5p 101n 0 10p
+wrdata supply.txt i(vdd) v(vdd) v(ncal) v(xdut.xcore.outp) v(xdut.xcore.outn) v(xdut.xcore.dp) v(xdut.xcore.dn)
+.endc
+.end

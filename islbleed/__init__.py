@@ -1,0 +1,1 @@
+"""islbleed mixer measurement library."""
