@@ -14,8 +14,8 @@ xdut rfp rfn lop lon ifp ifn iref vdd 0 islbleed
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(ifp) v(ifn) v(rfp) v(rfn) v(vdd) v(ncal) v(xdut.xcore.outp) v(xdut.xcore.outn) v(xdut.xcore.dp) v(xdut.xcore.dn) v(xdut.xcore.vg) v(xdut.xcore.vlo)
-tran 5p 460n 0 10p
-wrdata function.txt v(ifp) v(ifn) v(rfp) v(rfn) v(vdd) v(ncal) v(xdut.xcore.outp) v(xdut.xcore.outn) v(xdut.xcore.dp) v(xdut.xcore.dn) v(xdut.xcore.vg)
+save v(ifp) v(ifn) v(rfp) v(rfn) v(vdd) v(ncal) v(xdut.xcore.outp) v(xdut.xcore.outn) v(xdut.dp) v(xdut.dn) v(xdut.xcore.vg) v(xdut.xcore.vlo)
+tran 5p 500n 0 10p
+wrdata function.txt v(ifp) v(ifn) v(rfp) v(rfn) v(vdd) v(ncal) v(xdut.xcore.outp) v(xdut.xcore.outn) v(xdut.dp) v(xdut.dn) v(xdut.xcore.vg)
 .endc
 .end

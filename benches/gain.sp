@@ -13,8 +13,8 @@ xdut rfp rfn lop lon ifp ifn iref vdd 0 islbleed
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(ifp) v(ifn) v(rfp) v(rfn) v(vdd) v(ncal) v(xdut.xcore.outp) v(xdut.xcore.outn) v(xdut.xcore.dp) v(xdut.xcore.dn)
+save v(ifp) v(ifn) v(rfp) v(rfn) v(vdd) v(ncal) v(xdut.xcore.outp) v(xdut.xcore.outn) v(xdut.dp) v(xdut.dn)
 tran 5p 260n 0 10p
-wrdata gain.txt v(ifp) v(ifn) v(rfp) v(rfn) v(vdd) v(ncal) v(xdut.xcore.outp) v(xdut.xcore.outn) v(xdut.xcore.dp) v(xdut.xcore.dn)
+wrdata gain.txt v(ifp) v(ifn) v(rfp) v(rfn) v(vdd) v(ncal) v(xdut.xcore.outp) v(xdut.xcore.outn) v(xdut.dp) v(xdut.dn)
 .endc
 .end

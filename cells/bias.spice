@@ -16,14 +16,14 @@ xmpb vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.2 l=0.5 nf=1 ad=0.638 as=0.
 
 * quad current line
 xmpd vpq vpq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
-xmpq vg vpq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725   $ forces I_q/20 into the replica
-xmpl vlo vpq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725   $ feeds the vlo stack
+xmpq vgi vpq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725   $ forces I_q/20 into the replica
+xmpl vlo vpq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625   $ 35 uA: slews the LO coupling caps at start-up
 
 * replica of one mixer side at 1/20
 * The replica's transconductor carries its bleed share plus the forced I_q/20, and vg is its cascode drain,
 * so the core quad current follows I_q/20 whatever the bleed mirror error.
 xmpr dr vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.2 l=0.5 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 nrd=0.1318 nrs=0.1318   $ one bleed finger
-xm3r vg vlo dr vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625   $ 1/12 of a quad side: lower Vgs puts dr at the mean dp with the LO running
+xm3r vgi vlo dr vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625   $ 1/12 of a quad side: lower Vgs puts dr at the mean dp with the LO running
 xm1r dr vg sr vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725   $ one transconductor finger
 xrsr1 sr r1 vss sky130_fd_pr__res_high_po_2p85 l=0.6   $ five units in series, 20x the core's four in parallel
 xrsr2 r1 r2 vss sky130_fd_pr__res_high_po_2p85 l=0.6
@@ -31,9 +31,14 @@ xrsr3 r2 r3 vss sky130_fd_pr__res_high_po_2p85 l=0.6
 xrsr4 r3 r4 vss sky130_fd_pr__res_high_po_2p85 l=0.6
 xrsr5 r4 vss vss sky130_fd_pr__res_high_po_2p85 l=0.6
 
+* vg follower
+* The replica drain can only be pulled up by I_q/20, which would slew the 4 pF of input coupling for 200 ns,
+* so a native follower inside the replica loop drives vg.
+xmf vdd vgi vg vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.6 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0.029 nrs=0.029   $ 1.4 kohm at 25 uA, low Vgs keeps vgi under the pmos source
+xmn3 vg iref vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 nrd=0.00725 nrs=0.00725   $ 25 uA
+
 * quad gate level: a quad device's Vgs over a poly drop, so dp holds near 0.5 V
-xm3l vlo vlo vx vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725   $ near the quad's current density
-xrx vx vss vss sky130_fd_pr__res_high_po_0p69 l=59.6   $ 28.6 kohm; tracks the 1/R reference
-xclo vlo vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22   $ 1 pF against LO feedthrough from Rb
+xm3l vlo vlo vx vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625   $ near the quad's current density
+xrx vx vss vss sky130_fd_pr__res_high_po_0p69 l=29.25   $ 14.3 kohm; tracks the 1/R reference
 
 .ends bias

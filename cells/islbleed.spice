@@ -1,10 +1,11 @@
 * islbleed top level
 .subckt islbleed rfp rfn lop lon ifp ifn iref vdd vss
-xcore rfp rfn lop lon ifp ifn iref vlo vlo vlo vdd vss islbleed_core
+xcore rfp rfn lop lon ifp ifn iref vlo vlo vlo dp dn vdd vss islbleed_core
 .ends islbleed
 
-* The quad gate-bias ends are ports here so that a testbench can hold the quad switched.
-.subckt islbleed_core rfp rfn lop lon ifp ifn iref vlop vlon vlo vdd vss
+* The quad gate-bias ends and the quad source nodes are ports here so that a testbench can hold
+* the quad switched and drive the IF path alone.
+.subckt islbleed_core rfp rfn lop lon ifp ifn iref vlop vlon vlo dp dn vdd vss
 
 xbias iref vg vbp vlo vbn vdd vss bias
 xgm rfp rfn vg dp dn vss gm_stage

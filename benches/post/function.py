@@ -2,12 +2,12 @@
 
 from islbleed import bench, measure
 
-WINDOW_START = 260e-9
+WINDOW_START = 300e-9
 
 
 def figures():
     data = bench.load("function.txt", ["v(ifp)", "v(ifn)", "v(rfp)", "v(rfn)", "v(vdd)", "v(ncal)",
-                                       "v(xdut.xcore.outp)", "v(xdut.xcore.outn)", "v(xdut.xcore.dp)"])
+                                       "v(xdut.xcore.outp)", "v(xdut.xcore.outn)", "v(xdut.dp)"])
     time = data["time"]
     stop = WINDOW_START + bench.IF_PERIOD
 
@@ -24,7 +24,7 @@ def figures():
         ("conv_gain_db", bench.conversion_gain(data, WINDOW_START)),
         ("iq_settle_ns", settled * 1e9),
         ("iq_ma", bench.quad_current(data, WINDOW_START, stop) * 1e3),
-        ("dp_mean_v", measure.window_mean(time, data["v(xdut.xcore.dp)"], WINDOW_START, stop)),
+        ("dp_mean_v", measure.window_mean(time, data["v(xdut.dp)"], WINDOW_START, stop)),
     ]
 
 

@@ -7,13 +7,13 @@ WINDOW_START = 60e-9
 
 def figures():
     data = bench.load("supply.txt", ["i(vdd)", "v(vdd)", "v(ncal)", "v(xdut.xcore.outp)",
-                                     "v(xdut.xcore.outn)", "v(xdut.xcore.dp)"])
+                                     "v(xdut.xcore.outn)", "v(xdut.dp)"])
     stop = WINDOW_START + 100 * bench.LO_PERIOD
     supply = -measure.window_mean(data["time"], data["i(vdd)"], WINDOW_START, stop)
     return [
         ("idd_ma", supply * 1e3),
         ("iq_ma", bench.quad_current(data, WINDOW_START, stop) * 1e3),
-        ("dp_mean_v", measure.window_mean(data["time"], data["v(xdut.xcore.dp)"], WINDOW_START, stop)),
+        ("dp_mean_v", measure.window_mean(data["time"], data["v(xdut.dp)"], WINDOW_START, stop)),
     ]
 
 

@@ -1,0 +1,28 @@
+islbleed input compression
+.include $ROOT/cells/islbleed.spice
+.include $ROOT/benches/fixture.spice
+
+* levels in dBm available, from a 100 ohm differential source
+.param arf=28.28m alo=0.4
+
+vdd vdd 0 {vdd}
+vref nref 0 0.5
+xdut rfp rfn lop lon ifp ifn iref vdd 0 islbleed
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(ifp) v(ifn) v(rfp) v(rfn) v(xdut.xcore.outp) v(xdut.xcore.outn)
+foreach level -30 -15 -13 -12 -11 -9
+  let emf = sqrt(8*100*1e-3*10^($level/10))
+  let half = emf/2
+  alter @vrfp[sin] = [ 0 $&half 2.445e9 ]
+  let neg = -half
+  alter @vrfn[sin] = [ 0 $&neg 2.445e9 ]
+  tran 5p 260n 0 10p
+  wrdata p1db_$level.txt v(ifp) v(ifn) v(rfp) v(rfn) v(xdut.xcore.outp) v(xdut.xcore.outn)
+  destroy all
+end
+.endc
+.end
