@@ -20,6 +20,6 @@ rlon losn lon 50
 cifp ifp 0 2p
 cifn ifn 0 2p
 
-* load unit at 100 uA, to read I_q from the load drop
-xrcal ncal 0 0 sky130_fd_pr__res_high_po_2p85 l=21.55
+* load unit at 100 uA, to read I_q from the load drop; must stay equal to RL in the quad
+xrcal ncal 0 0 sky130_fd_pr__res_high_po_2p85 l=13.65
 ical 0 ncal 100u

@@ -2,7 +2,7 @@ islbleed input compression
 .include $ROOT/cells/islbleed.spice
 .include $ROOT/benches/fixture.spice
 
-* levels in dBm available, from a 100 ohm differential source
+* levels in dB below 1 mW available, from a 100 ohm differential source
 .param arf=28.28m alo=0.4
 
 vdd vdd 0 {vdd}
@@ -14,14 +14,14 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(ifp) v(ifn) v(rfp) v(rfn) v(xdut.xcore.outp) v(xdut.xcore.outn)
-foreach level -30 -15 -13 -12 -11 -9
-  let emf = sqrt(8*100*1e-3*10^($level/10))
+foreach below 30 18 15 13 12 10
+  let emf = sqrt(8*100*1e-3*10^(-$below/10))
   let half = emf/2
   alter @vrfp[sin] = [ 0 $&half 2.445e9 ]
   let neg = -half
   alter @vrfn[sin] = [ 0 $&neg 2.445e9 ]
   tran 5p 260n 0 10p
-  wrdata p1db_$level.txt v(ifp) v(ifn) v(rfp) v(rfn) v(xdut.xcore.outp) v(xdut.xcore.outn)
+  wrdata p1db_minus_$below v(ifp) v(ifn) v(rfp) v(rfn) v(xdut.xcore.outp) v(xdut.xcore.outn)
   destroy all
 end
 .endc

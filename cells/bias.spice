@@ -8,8 +8,8 @@ xmn0 iref iref vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=4 ad=11.6 as=17.4 pd=
 xrbn iref vbn vss sky130_fd_pr__res_high_po_0p69 l=1.01   $ 1 kohm, 14 ns into the sink gates
 
 * sinks for the pmos lines
-xmn1 vbp iref vss vss sky130_fd_pr__nfet_01v8 w=88 l=1 nf=4 ad=12.76 as=19.14 pd=89.16 ps=133.7 nrd=0.003295 nrs=0.003295   $ 55 uA for the bleed line
-xmn2 vpq iref vss vss sky130_fd_pr__nfet_01v8 w=28 l=1 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 nrd=0.01036 nrs=0.01036   $ 17.5 uA, I_q/20
+xmn1 vbp iref vss vss sky130_fd_pr__nfet_01v8 w=82 l=1 nf=4 ad=11.89 as=17.84 pd=83.16 ps=124.7 nrd=0.003537 nrs=0.003537   $ 51.5 uA for the bleed line
+xmn2 vpq iref vss vss sky130_fd_pr__nfet_01v8 w=34 l=1 nf=1 ad=9.86 as=9.86 pd=68.58 ps=68.58 nrd=0.008529 nrs=0.008529   $ 21 uA, I_q/20
 
 * bleed line, one finger of the bleed device
 xmpb vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.2 l=0.5 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 nrd=0.1318 nrs=0.1318   $ 1/20 of a bleed side, Vsd near the bleed's own
@@ -17,7 +17,7 @@ xmpb vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.2 l=0.5 nf=1 ad=0.638 as=0.
 * quad current line
 xmpd vpq vpq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
 xmpq vgi vpq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725   $ forces I_q/20 into the replica
-xmpl vlo vpq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625   $ 35 uA: slews the LO coupling caps at start-up
+xmpl vlo vpq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625   $ 42 uA: slews the LO coupling caps at start-up
 
 * replica of one mixer side at 1/20
 * The replica's transconductor carries its bleed share plus the forced I_q/20, and vg is its cascode drain,
@@ -39,6 +39,6 @@ xmn3 vg iref vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=2 ad=5.8 as=11.6 pd=40.
 
 * quad gate level: a quad device's Vgs over a poly drop, so dp holds near 0.5 V
 xm3l vlo vlo vx vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625   $ near the quad's current density
-xrx vx vss vss sky130_fd_pr__res_high_po_0p69 l=29.25   $ 14.3 kohm; tracks the 1/R reference
+xrx vx vss vss sky130_fd_pr__res_high_po_0p69 l=24.15   $ 11.9 kohm, tracks the 1/R reference
 
 .ends bias

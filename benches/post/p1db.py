@@ -3,7 +3,7 @@
 from islbleed import bench, measure
 
 WINDOW_START = 60e-9
-LEVELS_DBM = [-30, -15, -13, -12, -11, -9]
+LEVELS_DBM = [-30, -18, -15, -13, -12, -10]
 COLUMNS = ["v(ifp)", "v(ifn)", "v(rfp)", "v(rfn)", "v(xdut.xcore.outp)", "v(xdut.xcore.outn)"]
 
 
@@ -12,7 +12,7 @@ def figures():
     gains = []
     lowest = []
     for level in LEVELS_DBM:
-        data = bench.load(f"p1db_{level}.txt", COLUMNS)
+        data = bench.load(f"p1db_minus_{-level}", COLUMNS)
         gains.append(bench.conversion_gain(data, WINDOW_START))
         if level == -12:
             time = data["time"]

@@ -1,0 +1,89 @@
+"""Tests of the noise bench's generator groups."""
+
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+from islbleed.measure import MeasurementError
+
+BENCH = Path(__file__).resolve().parent.parent / "benches" / "noise.py"
+
+
+@pytest.fixture(scope="module")
+def noise():
+    spec = importlib.util.spec_from_file_location("noise_bench", BENCH)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+NFET = "msky130_fd_pr__nfet_01v8"
+VECTORS = [
+    "frequency",
+    "inoise_spectrum",
+    "onoise_spectrum",
+    f"onoise.m.xdut.xgm.xm1p.{NFET}",
+    f"onoise.m.xdut.xgm.xm1p.{NFET}.id",
+    f"onoise.m.xdut.xgm.xm1p.{NFET}.1overf",
+    "onoise_r.xdut.xgm.xrsp1.x0.rbody",
+    "onoise_r.xdut.xgm.xrsp1.x0.rbody_thermal",
+    "onoise.m.xdut.xbleed.xmpp.msky130_fd_pr__pfet_01v8_lvt",
+    f"onoise.m.xdut.xquad.xm3a.{NFET}",
+    f"onoise.m.xdut.xquad.xm3a.{NFET}.rd",
+    "onoise_r.xdut.xquad.xrbp.x0.rhead",
+    "onoise_r.xdut.xquad.xrlp.x0.rbody",
+    "onoise.m.xdut.xbuf.xm4p.msky130_fd_pr__nfet_03v3_nvt",
+    f"onoise.m.xdut.xbias.xmn0.{NFET}",
+    "onoise_rrfp",
+    "onoise_rrfp_thermal",
+    "onoise_r.xrref.x0.rbody",
+]
+
+
+def test_device_totals_drop_parts_and_sums(noise):
+    totals = noise.device_totals(VECTORS)
+    assert f"onoise.m.xdut.xgm.xm1p.{NFET}" in totals
+    assert "onoise_rrfp" in totals
+    assert not [name for name in totals if name.endswith((".id", ".1overf", ".rd", "_thermal"))]
+    assert "onoise_spectrum" not in totals
+    assert "frequency" not in totals
+    assert len(totals) == 10
+
+
+def test_instance_path(noise):
+    assert noise.instance_path(f"onoise.m.xdut.xgm.xm1p.{NFET}") == f"xdut.xgm.xm1p.{NFET}"
+    assert noise.instance_path("onoise_r.xdut.xquad.xrlp.x0.rbody") == "xdut.xquad.xrlp.x0.rbody"
+    assert noise.instance_path("onoise_rrfp") == "rrfp"
+
+
+def test_groups_known_answer(noise):
+    groups = noise.group_generators(noise.device_totals(VECTORS))
+    assert groups["transconductor"] == [f"onoise.m.xdut.xgm.xm1p.{NFET}", "onoise_r.xdut.xgm.xrsp1.x0.rbody"]
+    assert groups["bleed"] == ["onoise.m.xdut.xbleed.xmpp.msky130_fd_pr__pfet_01v8_lvt"]
+    assert groups["quad"] == [f"onoise.m.xdut.xquad.xm3a.{NFET}", "onoise_r.xdut.xquad.xrbp.x0.rhead"]
+    assert groups["loads"] == ["onoise_r.xdut.xquad.xrlp.x0.rbody"]
+    assert groups["buffer"] == ["onoise.m.xdut.xbuf.xm4p.msky130_fd_pr__nfet_03v3_nvt"]
+    assert groups["bias"] == [f"onoise.m.xdut.xbias.xmn0.{NFET}"]
+    assert groups["fixture"] == ["onoise_rrfp", "onoise_r.xrref.x0.rbody"]
+
+
+@pytest.mark.parametrize("name", [
+    "onoise_r.xdut.xquad.xcfp.x0.rbody",
+    f"onoise.m.xdut.xspare.xm9.{NFET}",
+    "onoise_rextra",
+])
+def test_unknown_generator_fails(noise, name):
+    with pytest.raises(MeasurementError, match="in no group"):
+        noise.group_generators([name])
+
+
+def test_read_all_drops_repeated_scale(noise, tmp_path):
+    path = tmp_path / "noise.txt"
+    path.write_text(" frequency frequency onoise_a onoise_b\n 1e5 1e5 1e-16 2e-16\n 2e5 2e5 3e-16 4e-16\n")
+    data = noise.read_all(path)
+    assert list(data["frequency"]) == [1e5, 2e5]
+    assert list(data["onoise_b"]) == [2e-16, 4e-16]
+    assert noise.row_at(data, 2e5) == 1
+    with pytest.raises(MeasurementError, match="no single sweep point"):
+        noise.row_at(data, 1.5e5)
