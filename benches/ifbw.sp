@@ -13,8 +13,8 @@ bvlop vlop 0 v = v(vlo) + 0.2
 bvlon vlon 0 v = v(vlo) - 0.2
 
 * differential test current into the quad source nodes
-itp 0 dp dc 0 ac 0.5
-itn 0 dn dc 0 ac -0.5
+itp 0 dp dc 0 ac 1
+itn 0 dn dc 0 ac -1
 
 .control
 set num_threads=1

@@ -14,7 +14,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(ifp) v(ifn) v(rfp) v(rfn) v(xdut.xcore.outp) v(xdut.xcore.outn)
-foreach below 30 18 15 13 12 10
+foreach below 30 18 15 12 10
   let emf = sqrt(8*100*1e-3*10^(-$below/10))
   let half = emf/2
   alter @vrfp[sin] = [ 0 $&half 2.445e9 ]

@@ -3,7 +3,7 @@
 from islbleed import bench, measure
 
 WINDOW_START = 60e-9
-LEVELS_DBM = [-30, -18, -15, -13, -12, -10]
+LEVELS_DBM = [-30, -18, -15, -12, -10]
 COLUMNS = ["v(ifp)", "v(ifn)", "v(rfp)", "v(rfn)", "v(xdut.xcore.outp)", "v(xdut.xcore.outn)"]
 
 

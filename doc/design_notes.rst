@@ -1,0 +1,73 @@
+Design notes
+============
+
+Each entry is a failure met while the first cut was built, with its cause and the fix that is now in
+the cells or testbenches. Figures are from the schematic at the typical corner unless a corner is named.
+
+Junction resistance of fingered devices
+---------------------------------------
+
+The first fingered devices carried about half the current of a single finger of the same total width
+(80 um in 20 fingers: 103 uA a finger against 209 uA). The source and drain square counts ``nrs`` and
+``nrd`` had been written per finger (0.29/Wf), but the kit's BSIM4 cards take them for the whole device,
+so the source resistance was 20 times too high. Every device now uses ``nrd = nrs = 0.29/W`` with W the
+total width.
+
+Reference current not reaching the mirrors
+------------------------------------------
+
+The first bias netlist fed its mirrors from a diode on ``vbn`` and left the ``iref`` port unconnected,
+so every current was zero. The reference diode now sits on ``iref``, and the follower sink line
+``vbn`` is taken from it through a 1 kohm res_high_po.
+
+Bleed device headroom at ss_cold
+--------------------------------
+
+A standard pfet_01v8 needs a source-gate voltage of about 1.6 V for 1 mA at W 60 um, L 0.5 um, and its
+threshold rises further at -40 C, so the bleed could not be biased from a 1.62 V supply. The bleed and the
+bias PMOS lines use pfet_01v8_lvt, which gives the same overdrive at about 0.45 V less source-gate voltage.
+
+Slow start-up of vg and vlo
+---------------------------
+
+From the supply ramp, vg was pulled up only by the replica's I_q/20 (17.5 uA) through the 4 pF of input
+coupling, and took 200 ns to arrive. A native follower inside the replica loop now drives vg. The quad gate
+level vlo still slews the two 1 pF LO coupling capacitors through the 5 kohm gate resistors, so its
+generator current was raised to 42 uA and its decoupling capacitor removed. I_q is within 1% by about
+260 ns, so the function testbench takes its DFT window from 300 ns to 500 ns and fails if I_q has not
+settled by 300 ns.
+
+Switching efficiency below the budget
+-------------------------------------
+
+With the 0.8 Vpp differential LO the quad commutes the RF current with an efficiency of 0.75 to 0.85,
+where the budget assumed 0.97. The transition of a pair near weak inversion spans about 0.15 V of
+differential gate voltage, a fifth of each LO period. Wider switches and longer L (W 16 to 64 um, L 0.15
+to 0.5 um) moved it by less than 0.1. The transconductor was widened to 80 um to recover the gain.
+
+Gain against compression
+------------------------
+
+The first cut with RL 2.6 kohm and I_q 0.35 mA reached 16.4 dB but compressed by 4.7 dB at -15 dBm,
+because each quad output had to swing 0.8 V. RL is back at 1.7 kohm with I_q 0.42 mA. The remaining
+compression comes from the transconductor and from the RF current exceeding I_q at the peaks. The
+degeneration was swept at the typical corner (p1db testbench, schematic):
+
+======================  ==========  ===========
+M1 width, Rs            gain (dB)   P1dB (dBm)
+======================  ==========  ===========
+80 um, 53 ohm           13.86       -15.6
+80 um, 70 ohm           12.60       -14.2
+80 um, 103 ohm          10.58       -11.9
+160 um, 87 ohm          11.58       -13.2
+160 um, 103 ohm         10.61       -12.2
+======================  ==========  ===========
+
+No point meets both 12 dB and -12 dBm. The first cut keeps 53 ohm for its gain margin over the corners,
+and the input_p1db row stays on the pending list.
+
+Testbench file names in ngspice loops
+-------------------------------------
+
+``wrdata p1db_$level.txt`` failed because ngspice read ``level.txt`` as the variable name. The files are
+written as ``p1db_minus_$below`` instead.

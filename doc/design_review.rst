@@ -1,0 +1,76 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it and saw only the
+requirements and the plan. Each fault below was shown with a concrete case. The table gives the failing
+case, its severity, the fix or the reason for none, and the testbench run that covers it. No limit was
+eased.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With the LO held by a DC level on lop and lon, Cl is open in .op, .ac and .noise, so every
+       quad gate sits at vlo and a differential current at dp splits equally into both outputs. The IF
+       bandwidth has no -3 dB point and the noise estimate loses its transconductor terms.
+     - Blocks if_bandwidth and input_noise
+     - The gate-bias resistors end on the quad ports vlop and vlon. The top level ties them to vlo, and
+       the held testbenches drive them to vlo +/- 0.2 V.
+     - ifbw and noise, which print the held low-frequency transimpedance ``held_lf_kohm``
+   * - R2
+     - At -12 dBm the RF current at each quad side was 1.40 times I_q, which alone compresses 0.8 dB.
+     - Blocks input_p1db
+     - I_q 0.42 mA (bleed 71%), RL 1.7 kohm, I_q held within +/-5%.
+     - p1db at every corner
+   * - R3
+     - At ss_cold the quad outputs swing 0.58 V, Rs drops 0.27 V at the RF peak and the follower sink
+       leaves saturation, about 1.4 dB of compression at -12 dBm.
+     - Blocks input_p1db
+     - Rs drop 0.1 to 0.15 V, a wide follower with Vgs of 0.3 V or less at ss_cold, gain at the 1.62 V
+       corners between 12.0 and 12.8 dB.
+     - p1db at ss_cold and ss_hot, which prints ``quad_out_min_v`` and ``follower_out_min_v`` at -12 dBm
+   * - R4
+     - The gain spread over corners was about 1.5 dB against a window of 0.8 dB.
+     - Blocks conversion_gain or input_p1db
+     - Source-node pole above 8 GHz, spread budgeted at +/-0.4 dB with the degeneration, a rising share of
+       M1 current and the RL temperature coefficient as levers.
+     - gain at every corner
+   * - R5
+     - The running LO lifts the mean quad source node by 65 to 100 mV, so replicas stacked on the
+       operating point raise I_q by 15 to 20%.
+     - Costs margin, blocks input_p1db with R3
+     - Replicas sit at the mean dp with the LO running, and I_q and the mean dp are read from transients.
+     - gain at every corner and supply at tt, which print ``iq_ma`` and ``dp_mean_v``
+   * - R6
+     - At ss_cold the M1 gates settle with a time constant of about 50 ns, after the DFT window had started.
+     - Blocks function and function_typical
+     - Rg 3 kohm, a vg source impedance of 2 kohm or less, and a DFT window after the bias has settled.
+     - function at every corner, which prints ``iq_settle_ns`` and fails if I_q settles after the window
+       starts
+   * - R7
+     - The 2.44 GHz noise terms appear about 40 dB down at the IF output behind CF and the 2 pF load, so
+       dividing them by the conversion gain under-reads them by about 40 dB.
+     - Changes the meaning of input_noise
+     - The transconductor and bleed terms are referred through the held path's own gain at 2.44 GHz with
+       both sidebands counted, and the quad, load and follower terms through the measured conversion gain.
+     - noise, which prints each group's contribution, and the referral test in ``tests/test_measure.py``
+   * - R8
+     - A native follower at L 0.5 um and Vgs 0.3 V has flicker noise of about 11 nV/rtHz at the input.
+     - Costs margin on input_noise
+     - Follower L 0.6 um or more.
+     - noise, ``vn_buffer_nv``
+   * - R9
+     - Once the core is extracted, one nine-level p1db corner would take 24 minutes and the whole run
+       about 200 CPU-minutes.
+     - Costs time
+     - Fewer p1db levels, 60 ns settling, a time step no finer than the LO needs.
+     - CI wall time, recorded in the README for each landing run
