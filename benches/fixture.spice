@@ -4,7 +4,7 @@
 * reference: 0.5 V across 10 kohm of res_high_po, mirrored into iref
 xrref nref nsense 0 sky130_fd_pr__res_high_po_0p69 l=20.12
 vsense nsense 0 0
-fref vdd iref vsense 1
+fref 0 iref vsense 1
 
 * RF and LO, 50 ohm a side
 vrfp rfsp 0 dc 0 sin(0 {arf/2} {frf})

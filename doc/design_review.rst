@@ -74,3 +74,44 @@ Review of the plan
      - Costs time
      - Fewer p1db levels, 60 ns settling, a time step no finer than the LO needs.
      - CI wall time, recorded in the README for each landing run
+
+Second review of the plan
+-------------------------
+
+A second reading of the plan and the specification raised three more cases. They were checked with the
+shortest run that shows them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - I_q is the difference of two large mirrored currents, set open-loop by small replicas, so random
+       mismatch moves it by far more than the corners do. No row looked at it. In the first cut the 30
+       offset samples at tt give I_q a sigma of 12% of its mean, so a low part clips early and a high part
+       loses headroom.
+     - Blocks input_p1db on real parts
+     - A project row, quad_current_mismatch, holds sigma over mean to 0.0333 (10% at 3 sigma). It is
+       missed and stays on the pending list until the replicas or the I_q loop are redesigned.
+     - offset (30 samples), which prints ``iq_ma`` per sample
+   * - S2
+     - The 1.62 V headroom budget took the Rs drop at the resting current, not at M1's peak, so the gain
+       window at the 1.62 V corners is narrower than the planned spread.
+     - Blocks input_p1db
+     - Not fixed yet. The first cut spreads from 12.75 dB (ff_hot) to 14.61 dB (ss_cold), and at ss_cold
+       the lowest quad output at -12 dBm is 0.44 V, so the gain window must be set from the floor at the
+       peak current when the compression is reworked.
+     - gain at every corner, and p1db at ss_cold and ss_hot (``quad_out_min_v``)
+   * - S3
+     - A model whose only RF nonlinearity is the clip of I_q reports a P1dB about 1.4 dB too high and an
+       IIP3 set by its smoothing width.
+     - Would publish wrong linearity figures
+     - The model is not built yet. Its entry on the pending list requires a third-order transconductor term
+       and an output headroom limit from block runs at the same corner, and a check of its P1dB against the
+       p1db testbench before any linearity figure is published.
+     - model_gain, once the model exists
