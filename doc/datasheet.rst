@@ -53,7 +53,7 @@ Lowest quad output at -12 dBm (V)  0.537     0.479     0.440     0.670
 Lowest follower output (V)         0.533     0.504     0.365     0.721
 =================================  ========  ========  ========  ========  =========
 
-At tt the supply current is 3.83 mA with the LO running, and the IF offset of 30 fixed-seed mismatch
+At tt the supply current is 3.78 mA with the LO running, and the IF offset of 30 fixed-seed mismatch
 samples is 0.9 mV mean with a 3 sigma span from -13.2 to 15.0 mV. I_q spreads by 12% (sigma over mean)
 over the same samples, which is too much for the compression budget.
 

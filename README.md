@@ -34,7 +34,7 @@ signoff/islbleed.toml` as run by `.ci/run`. Gain and compression are taken with 
 | input_noise, estimate (nV/√Hz) | ≤ 10 | 7.29 | | | | met |
 | input_noise_stretch, estimate (nV/√Hz) | ≤ 6 | 7.29 | | | | missed (stretch) |
 | if_offset, mean ± 3σ of 30 samples (mV) | ±30 | −13.2 to 15.0 | | | | met |
-| supply_current (mA) | ≤ 6 | 3.83 | | | | met |
+| supply_current (mA) | ≤ 6 | 3.78 | | | | met |
 | model_gain (dB) | ±1 | | | | | no model yet, pending |
 | quad_current_mismatch, σ/mean of I_q over 30 samples | ≤ 0.0333 | 0.122 | | | | missed, pending |
 
@@ -63,7 +63,7 @@ the first run on an 8-core machine is recorded below.
 
 | Run | Wall time |
 |---|---|
-| first cut, schematic | 4 min |
+| first cut, schematic, 8 cores | 124 s, of which the sign-off run is 80 s |
 
 ## Pins
 
