@@ -66,6 +66,16 @@ M1 width, Rs            gain (dB)   P1dB (dBm)
 No point meets both 12 dB and -12 dBm. The first cut keeps 53 ohm for its gain margin over the corners,
 and the input_p1db row stays on the pending list.
 
+At ss_hot and -12 dBm (1.62 V, 85 C, schematic) the voltage across Rs shows each M1 current swinging
+from 0.65 to 2.0 mA around 1.3 mA, while the bleed takes about 0.95 mA and I_q is 0.38 mA. Each quad
+side is therefore cut off near the RF troughs, and its source node jumps from 0.37 to 0.69 V. For a
+given clip ratio (RF current over I_q, 1.27 at -12 dBm) the conversion gain is set by the load drop and
+the switching efficiency alone: (2/pi) times the switching efficiency, the node and follower losses, 1.27
+and the load drop, over 0.112 V. With the measured efficiency of about 0.8 and a 0.71 V drop this gives
+about 10.7 dB. Holding 12.5 dB would need a drop of about 0.88 V, which leaves the quad outputs at
+about 0.2 V at the -12 dBm peak on a 1.62 V supply. The row needs a higher switching efficiency, not
+another degeneration value.
+
 Testbench file names in ngspice loops
 -------------------------------------
 
