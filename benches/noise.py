@@ -3,14 +3,12 @@
 import math
 import os
 import re
-import subprocess
-import sys
 import time
 from pathlib import Path
 
 import numpy as np
 
-from islbleed import bench, measure
+from islbleed import bench, command, measure
 
 ROOT = Path(__file__).resolve().parent.parent
 F_NOISE_IF = 100e3
@@ -29,9 +27,6 @@ GROUPS = [
 ]
 RF_GROUPS = ["transconductor", "bleed"]
 IF_GROUPS = ["quad", "loads", "buffer", "bias"]
-
-FAILURES = re.compile(r"error|could not find|not found|timestep too small|no such vector|aborted",
-                      re.IGNORECASE)
 
 INCLUDES = """\
 .include {header}
@@ -116,17 +111,6 @@ wrdata conversion_gain.txt v(ifp) v(ifn) v(rfp) v(rfn)
 """
 
 
-def progress(message):
-    print(f"noise: {message}", file=sys.stderr, flush=True)
-
-
-def setting(name):
-    value = os.environ.get(name)
-    if not value:
-        raise measure.MeasurementError(f"{name} is unset, so run this bench through signoff")
-    return value
-
-
 def device_totals(names):
     """Per-device totals among ngspice's output noise vectors, without their parts."""
     generators = [name for name in names
@@ -154,24 +138,6 @@ def group_generators(names):
             raise measure.MeasurementError(f"noise generator {name} is in no group")
         groups[group].append(name)
     return groups
-
-
-def write_init(folder):
-    """Set the kit's compatibility mode, which the fingered devices need, before the decks are read."""
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-
-
-def run_deck(folder, name, text):
-    deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    deck.write_text(text)
-    with log.open("w") as stream:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream,
-                                stderr=subprocess.STDOUT, check=False)
-    failures = [line.strip() for line in log.read_text().splitlines() if FAILURES.search(line)]
-    if result.returncode != 0 or failures:
-        detail = failures[0] if failures else f"exit status {result.returncode}"
-        raise measure.MeasurementError(f"ngspice failed on {deck.name} ({detail}), see {log}")
 
 
 def read_all(path):
@@ -207,7 +173,7 @@ def group_noise(path, frequency, wanted):
         if not groups[group]:
             raise measure.MeasurementError(f"{path.name}: no noise generator in group {group}")
         densities[group] = float(sum(data[name][row] for name in groups[group]))
-        progress(f"{group} at {frequency:g} Hz: {len(groups[group])} generators, "
+        command.progress(f"{group} at {frequency:g} Hz: {len(groups[group])} generators, "
                  f"{densities[group]:.4g} V^2/Hz at the output")
     return densities
 
@@ -215,21 +181,22 @@ def group_noise(path, frequency, wanted):
 def figures():
     folder = bench.run_folder()
     folder.mkdir(parents=True, exist_ok=True)
-    write_init(folder)
-    includes = INCLUDES.format(header=setting("SIGNOFF_HEADER"), netlist=setting("SIGNOFF_NETLIST"), root=ROOT)
-    vdd = float(setting("SIGNOFF_VDD"))
+    command.write_init(folder)
+    includes = INCLUDES.format(header=command.setting("SIGNOFF_HEADER"),
+                               netlist=command.setting("SIGNOFF_NETLIST"), root=ROOT)
+    vdd = float(command.setting("SIGNOFF_VDD"))
 
     # run the held decks
     # Sweep three points centred on each frequency, because read_columns needs two rows
     # and a two-point lin sweep in ngspice lost its end point.
-    progress(f"held .ac and .noise at {bench.F_LO:g} Hz and {F_NOISE_IF:g} Hz, corner "
+    command.progress(f"held .ac and .noise at {bench.F_LO:g} Hz and {F_NOISE_IF:g} Hz, corner "
              f"{os.environ.get('SIGNOFF_CORNER', '?')}")
     started = time.monotonic()
-    run_deck(folder, "held", HELD_DECK.format(
+    command.run_deck(folder, "held", HELD_DECK.format(
         includes=includes, vdd=vdd, hold=HOLD_VOLTS,
         rf_start=0.5 * bench.F_LO, rf_stop=1.5 * bench.F_LO,
         if_start=0.5 * F_NOISE_IF, if_stop=1.5 * F_NOISE_IF))
-    progress(f"held decks done in {time.monotonic() - started:.1f} s")
+    command.progress(f"held decks done in {time.monotonic() - started:.1f} s")
 
     # read the held path's gains
     rf_gain = measure.read_columns(folder / "held_rf_gain.txt", ["rf_out", "rf_in"])
@@ -245,10 +212,10 @@ def figures():
     if_groups = group_noise(folder / "held_if_noise.txt", F_NOISE_IF, IF_GROUPS)
 
     # run the mixer with the LO for the conversion gain
-    progress("transient of the running mixer for the conversion gain")
+    command.progress("transient of the running mixer for the conversion gain")
     started = time.monotonic()
-    run_deck(folder, "conversion_gain", GAIN_DECK.format(includes=includes, vdd=vdd))
-    progress(f"transient done in {time.monotonic() - started:.1f} s")
+    command.run_deck(folder, "conversion_gain", GAIN_DECK.format(includes=includes, vdd=vdd))
+    command.progress(f"transient done in {time.monotonic() - started:.1f} s")
     data = measure.read_columns(folder / "conversion_gain.txt", ["v(ifp)", "v(ifn)", "v(rfp)", "v(rfn)"])
     conversion_gain_db = bench.conversion_gain(data, GAIN_WINDOW_START)
 

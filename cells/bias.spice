@@ -34,8 +34,9 @@ xrsr5 r4 vss vss sky130_fd_pr__res_high_po_2p85 l=0.6
 * vg follower
 * The replica drain can only be pulled up by I_q/20, which would slew the 4 pF of input coupling for 200 ns,
 * so a native follower inside the replica loop drives vg.
-xmf vdd vgi vg vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.6 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0.029 nrs=0.029   $ 1.4 kohm at 25 uA, low Vgs keeps vgi under the pmos source
-xmn3 vg iref vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 nrd=0.00725 nrs=0.00725   $ 25 uA
+xmf vdd vgi vg vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.6 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0.029 nrs=0.029   $ low Vgs keeps vgi under the pmos source
+xmn3 vg iref vss vss sky130_fd_pr__nfet_01v8 w=120 l=1 nf=6 ad=17.4 as=23.2 pd=121.7 ps=162.3 nrd=0.002417 nrs=0.002417   $ 75 uA, pulls vg down after the start-up overshoot
+xcgi vgi vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7   $ 0.1 pF, phase margin of the replica loop above 75 deg
 
 * quad gate level: a quad device's Vgs over a poly drop, so dp holds near 0.5 V
 xm3l vlo vlo vx vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625   $ near the quad's current density

@@ -268,6 +268,45 @@ def minus_3db_frequency(frequency, magnitude, reference=None):
     return float(10.0 ** (low + fraction * (high - low)))
 
 
+def stability_margins(frequency, loop_gain):
+    """Low-frequency gain (dB), crossover (Hz), phase margin and gain margin (dB) of a loop gain.
+
+    loop_gain is complex, with the sign convention of a return ratio: a stable loop starts near
+    0 degrees and the phase margin is 180 degrees plus the phase at the first unity crossing.
+    """
+    frequency = _array(frequency, "loop frequency")
+    loop_gain = np.asarray(loop_gain, dtype=complex)
+    if loop_gain.shape != frequency.shape:
+        raise MeasurementError(f"loop: {frequency.size} frequencies but {loop_gain.size} gains")
+    if frequency.size < 2 or np.any(np.diff(frequency) <= 0.0):
+        raise MeasurementError("loop frequency must hold 2 or more strictly increasing points")
+    if not np.all(np.isfinite(loop_gain)) or np.any(loop_gain == 0):
+        raise MeasurementError("loop gain has a zero or non-finite point")
+
+    # Find the first unity crossing
+    level = 20.0 * np.log10(np.abs(loop_gain))
+    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
+    if level[0] <= 0.0:
+        raise MeasurementError(f"loop gain is {level[0]:.2f} dB at {frequency[0]:.4g} Hz, no crossover")
+    down = np.flatnonzero((level[:-1] > 0.0) & (level[1:] <= 0.0))
+    if down.size == 0:
+        raise MeasurementError(f"loop gain stays above 0 dB up to {frequency[-1]:.4g} Hz")
+    k = down[0]
+    fraction = level[k] / (level[k] - level[k + 1])
+    crossover = 10.0 ** (np.log10(frequency[k]) + fraction * np.log10(frequency[k + 1] / frequency[k]))
+    margin = 180.0 + phase[k] + fraction * (phase[k + 1] - phase[k])
+
+    # Read the gain where the phase first reaches -180 degrees
+    turned = np.flatnonzero((phase[:-1] > -180.0) & (phase[1:] <= -180.0))
+    if turned.size == 0:
+        gain_margin = float("inf")
+    else:
+        j = turned[0]
+        share = (phase[j] + 180.0) / (phase[j] - phase[j + 1])
+        gain_margin = -(level[j] + share * (level[j + 1] - level[j]))
+    return float(level[0]), float(crossover), float(margin), float(gain_margin)
+
+
 def input_referred_noise(rf_groups, rf_gain, if_groups, conversion_gain, sidebands=2):
     """Input-referred noise in nV/rtHz, total and by group.
 

@@ -1,0 +1,113 @@
+"""Replica loop: loop gain by double injection at the vg follower's gate."""
+
+import os
+import time
+from pathlib import Path
+
+import numpy as np
+
+from islbleed import bench, command, measure
+
+ROOT = Path(__file__).resolve().parent.parent
+
+DECK = """\
+islbleed replica loop gain
+.include {header}
+.include {netlist}
+.include {root}/cells/islbleed.spice
+.include {root}/benches/fixture.spice
+
+* LO and RF at rest
+.param arf=0 alo=0
+
+vdd vdd 0 {vdd}
+vref nref 0 0.5
+xdut rfp rfn lop lon ifp ifn iref vdd 0 islbleed
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* voltage injection
+ac dec 50 100k 20g
+let tv = -v(xdut.xcore.xbias.vgi) / v(xdut.xcore.xbias.loop_gate)
+
+* current injection
+alter @v.xdut.xcore.xbias.vloop_probe[acmag] = 0
+alter @i.xdut.xcore.xbias.iloop_probe[acmag] = 1
+ac dec 50 100k 20g
+let iy = -i(v.xdut.xcore.xbias.vloop_probe)
+let ti = (1 - iy) / iy
+
+* combine the two injections
+let loop = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
+let loop_re = real(loop)
+let loop_im = imag(loop)
+wrdata loop.txt loop_re loop_im
+.endc
+.end
+"""
+
+
+def probed_netlist(text):
+    """The netlist with a probe pair between the replica drain vgi and the follower gate.
+
+    The probe sources go into a copy in the run folder only. The follower is found by its nodes,
+    and a netlist where it is not exactly once fails.
+    """
+    lines = text.splitlines()
+    inside = False
+    found = []
+    for index, line in enumerate(lines):
+        words = line.split()
+        if words[:2] == [".subckt", "bias"]:
+            inside = True
+        elif words[:1] == [".ends"]:
+            inside = False
+        elif inside and len(words) >= 5 and words[1:4] == ["vdd", "vgi", "vg"]:
+            found.append(index)
+    if len(found) != 1:
+        raise measure.MeasurementError(f"expected one vg follower (vdd vgi vg) in bias, found {len(found)}")
+    index = found[0]
+    words = lines[index].split()
+    words[2] = "loop_gate"
+    lines[index] = " ".join(words)
+    lines[index + 1:index + 1] = ["vloop_probe loop_gate vgi dc 0 ac 1", "iloop_probe vss vgi dc 0 ac 0"]
+    return "\n".join(lines) + "\n"
+
+
+def figures():
+    folder = bench.run_folder()
+    folder.mkdir(parents=True, exist_ok=True)
+    command.write_init(folder)
+
+    # insert the probe into a copy of the netlist
+    netlist = folder / "loop_cells.spice"
+    netlist.write_text(probed_netlist(Path(command.setting("SIGNOFF_NETLIST")).read_text()))
+
+    # run the two injections
+    command.progress(f"double injection, corner {os.environ.get('SIGNOFF_CORNER', '?')}")
+    started = time.monotonic()
+    command.run_deck(folder, "loop", DECK.format(header=command.setting("SIGNOFF_HEADER"), netlist=netlist,
+                                                 root=ROOT, vdd=float(command.setting("SIGNOFF_VDD"))))
+    command.progress(f"done in {time.monotonic() - started:.1f} s")
+
+    data = measure.read_columns(folder / "loop.txt", ["loop_re", "loop_im"])
+    loop = data["loop_re"] + 1j * data["loop_im"]
+    dc, crossover, margin, gain_margin = measure.stability_margins(data["frequency"], loop)
+
+    # Report the attenuation at the top of the sweep when the phase never reaches -180 degrees.
+    if not np.isfinite(gain_margin):
+        gain_margin = -20.0 * np.log10(abs(loop[-1]))
+        command.progress("phase stays above -180 deg, so the gain margin is a lower bound")
+    return [
+        ("loop_gain_db", dc),
+        ("crossover_mhz", crossover / 1e6),
+        ("phase_margin_deg", margin),
+        ("gain_margin_db", gain_margin),
+    ]
+
+
+if __name__ == "__main__":
+    bench.main(figures)
