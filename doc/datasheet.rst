@@ -26,7 +26,7 @@ bleed      pfet_01v8_lvt W 44 L 0.5                                        1.03 
 quad       nfet_01v8 W 48 L 0.3 (four), RL 1.7 kohm, CF 0.42 pF, Cl 1 pF,   0.42 mA a side
            Rb 5 kohm
 if_buffer  native nfet_03v3_nvt W 480 L 0.6, sink nfet_01v8 W 400 L 1       0.25 mA a side
-bias       reference diode, bleed and I_q lines, 1/20 replica of one side  0.22 mA in all
+bias       reference diode, bleed and I_q lines, 1/20 replica of one side  0.27 mA in all
 =========  ==============================================================  ==================
 
 The bias block forces the replica's quad current to I_q/20. The replica's transconductor carries its
@@ -43,19 +43,22 @@ at 2.445 GHz and a 5 MHz IF.
 =================================  ========  ========  ========  ========  =========
 Figure                             tt        ss_hot    ss_cold   ff_hot    Limit
 =================================  ========  ========  ========  ========  =========
-Conversion gain (dB)               13.88     13.02     14.61     12.75     >= 12
-Gain from a supply ramp (dB)       13.86     12.98     14.58     12.74     >= 12
-IF -3 dB bandwidth (MHz)           129.7     101.7     111.3     154.1     >= 20
-Input P1dB (dBm)                   -15.60    -17.97    -17.23    -13.72    >= -12
-I_q with the LO running (mA)       0.448     0.378     0.378     0.517
-Mean quad source node (V)          0.544     0.502     0.498     0.575
-Lowest quad output at -12 dBm (V)  0.537     0.479     0.440     0.670
-Lowest follower output (V)         0.533     0.504     0.365     0.721
+Conversion gain (dB)               13.88     13.06     14.59     12.75     >= 12
+Gain from a supply ramp (dB)       13.86     13.03     14.57     12.73     >= 12
+IF -3 dB bandwidth (MHz)           129.6     101.6     111.2     154.1     >= 20
+Input P1dB (dBm)                   -15.42    -17.52    -16.75    -13.67    >= -12
+I_q with the LO running (mA)       0.441     0.364     0.358     0.511
+Mean quad source node (V)          0.545     0.505     0.502     0.576
+Lowest quad output at -12 dBm (V)  0.541     0.488     0.451     0.675
+Lowest follower output (V)         0.536     0.511     0.375     0.725
+I_q settled within 1% (ns)         195       219       211       170
+Replica loop phase margin (deg)    80.1      82.7      84.8      79.2
 =================================  ========  ========  ========  ========  =========
 
-At tt the supply current is 3.78 mA with the LO running, and the IF offset of 30 fixed-seed mismatch
-samples is 0.9 mV mean with a 3 sigma span from -13.2 to 15.0 mV. I_q spreads by 12% (sigma over mean)
-over the same samples, which is too much for the compression budget.
+At tt the supply current is 3.81 mA with the LO running, and the IF offset of 30 fixed-seed mismatch
+samples is -0.7 mV mean with a 3 sigma span from -11.9 to 10.6 mV. I_q spreads by 12.3% (sigma over
+mean) over the same samples, which is too much for the compression budget, and at ss_hot one of 30
+samples falls to 11.0 dB of gain.
 
 .. image:: compression.png
 
@@ -76,13 +79,13 @@ gain that the noise testbench measures itself. The source's own noise is exclude
 ==============  ===================
 Group           nV/rtHz at the input
 ==============  ===================
-transconductor  3.54
-bleed           1.75
-quad            5.79
-loads           1.24
-buffer          1.55
+transconductor  3.55
+bleed           1.76
+quad            5.80
+loads           1.25
+buffer          1.56
 bias            below 0.001
-total           7.29
+total           7.30
 ==============  ===================
 
 The kit's res_high_po model has no flicker term, so the load and Rb figures are thermal only. The quad
@@ -93,5 +96,5 @@ Open items
 ----------
 
 The input compression point misses -12 dBm at every corner, the quad current spread from mismatch is
-above its own limit, and the Verilog-A model is not built. These stand in ``signoff/pending`` with their
+above its own limit and costs gain at ss_hot, and the Verilog-A model is not built. These stand in ``signoff/pending`` with their
 reasons.

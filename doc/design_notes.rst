@@ -33,9 +33,12 @@ Slow start-up of vg and vlo
 From the supply ramp, vg was pulled up only by the replica's I_q/20 (17.5 uA) through the 4 pF of input
 coupling, and took 200 ns to arrive. A native follower inside the replica loop now drives vg. The quad gate
 level vlo still slews the two 1 pF LO coupling capacitors through the 5 kohm gate resistors, so its
-generator current was raised to 42 uA and its decoupling capacitor removed. I_q is within 1% by about
-260 ns, so the function testbench takes its DFT window from 300 ns to 500 ns and fails if I_q has not
-settled by 300 ns.
+generator current was raised to 42 uA and its decoupling capacitor removed. While vlo is still low the
+replica quad is off and vg overshoots to about 1.6 V, and with a 25 uA follower sink it came down too
+slowly: at ss, 1.98 V, 85 C, I_q settled at 322 ns. The sink is now 75 uA, and 0.1 pF at the follower
+gate keeps the replica loop's phase margin near 80 deg. I_q is within 1% by 170 to 219 ns at the
+sign-off corners and by 238 ns in that case, so the function testbench takes its DFT window from 300 ns
+to 500 ns and fails if I_q has not settled by 300 ns.
 
 Switching efficiency below the budget
 -------------------------------------

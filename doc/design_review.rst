@@ -115,3 +115,66 @@ shortest run that shows them.
        and an output headroom limit from block runs at the same corner, and a check of its P1dB against the
        p1db testbench before any linearity figure is published.
      - model_gain, once the model exists
+
+Review of the first-cut change
+------------------------------
+
+The first cut departs from the plan in its device choices and in its bias block (a low-threshold bleed,
+a wider and less degenerated transconductor, longer quad switches, and a 1/20 replica of one mixer side
+whose quad current is forced and whose vg is driven by a native follower). A reviewer with no part in it
+worked the cases below through the cells in ngspice.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - At ss_hot and -12 dBm each transconductor swings 0.66 mA peak against an I_q of 0.378 mA, so one
+       quad side is off for 10% of the time and the quad output falls below its source node. The gain
+       drops from 12.98 to 8.90 dB. At 1.62 V the load drop, the linear output swing and the source node
+       add up to more than the supply.
+     - Blocks input_p1db
+     - Not fixed. The load must stop carrying the whole quad current (for example current sources at the
+       quad outputs with common-mode feedback), which is a change of architecture with its own review.
+     - p1db at every corner, and the analysis in the design notes
+   * - C2
+     - I_q has a sigma of 13% of its mean over 30 mismatch samples. Each replica ratio error is multiplied
+       by about 3.45, because I_q is what remains of 1.45 mA after the bleed. The transconductor finger
+       against its 20 core fingers gives 12%, the bleed finger 5%, the I_q/20 line 2%.
+     - Blocks quad_current_mismatch
+     - Not fixed. A larger replica is not enough (a quarter-scale replica reaches about 6% for 0.4 mA
+       more). I_q should be regulated from the output common mode against a replica load.
+     - offset, 30 samples (``iq_ma``)
+   * - C3
+     - At ss_hot a part whose mismatch raises I_q to 0.48 mA has its quad outputs low enough that the
+       gain falls to about 10 dB. The nominal part passes, so no nominal row shows it.
+     - Blocks conversion_gain on real parts
+     - New project row conversion_gain_mismatch, which is missed and pending until C2 is fixed.
+     - gain at ss_hot, 30 samples
+   * - C4
+     - I_q moves from -2% to +10% of its 1/R-tracking target over the corners, against +/-5%. The replica
+       drain sits 21 to 34 mV below the mean dp with the LO running, and the I_q/20 sink and source run at
+       other drain voltages than their diodes.
+     - Costs margin
+     - Not fixed. Cascode or drain-match the I_q/20 mirror and servo the replica drain to the mean dp, or
+       fix C2 with a loop.
+     - gain at every corner (``iq_ma``)
+   * - C5
+     - From a supply ramp, vlo slews the LO coupling capacitors while the replica quad is still off, so vg
+       overshoots to about 1.6 V and then falls only through the 25 uA follower sink. At ss, 1.98 V,
+       85 C (inside the specified range, not a sign-off corner) I_q settled at 322 ns, after the window.
+     - Costs margin, fails inside the range
+     - The follower sink is now 75 uA. The same case settles at 238 ns, and the sign-off corners at 170
+       to 219 ns.
+     - function at every corner (``iq_settle_ns``)
+   * - C6
+     - The replica loop through the vg follower had 46 to 50 deg of phase margin, and 20 fF of wiring at
+       the replica drain took it to 33 deg at ss_cold.
+     - Costs margin
+     - 0.1 pF at the follower gate. With the 20 fF added the margin is 75 to 81 deg at the four corners.
+     - loop at every corner, row replica_loop_stability

@@ -27,21 +27,24 @@ signoff/islbleed.toml` as run by `.ci/run`. Gain and compression are taken with 
 | Row | Limit | tt | ss_hot | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
 | function_typical, gain from a supply ramp (dB) | ≥ 12 | 13.86 | | | | met |
-| function, gain from a supply ramp (dB) | ≥ 12 | 13.86 | 12.98 | 14.58 | 12.74 | met |
-| conversion_gain (dB) | ≥ 12 | 13.88 | 13.02 | 14.61 | 12.75 | met |
-| if_bandwidth (MHz) | ≥ 20 | 129.7 | 101.7 | 111.3 | 154.1 | met |
-| input_p1db (dBm) | ≥ −12 | −15.60 | −17.97 | −17.23 | −13.72 | missed, pending |
-| input_noise, estimate (nV/√Hz) | ≤ 10 | 7.29 | | | | met |
-| input_noise_stretch, estimate (nV/√Hz) | ≤ 6 | 7.29 | | | | missed (stretch) |
-| if_offset, mean ± 3σ of 30 samples (mV) | ±30 | −13.2 to 15.0 | | | | met |
-| supply_current (mA) | ≤ 6 | 3.78 | | | | met |
+| function, gain from a supply ramp (dB) | ≥ 12 | 13.86 | 13.03 | 14.57 | 12.73 | met |
+| conversion_gain (dB) | ≥ 12 | 13.88 | 13.06 | 14.59 | 12.75 | met |
+| if_bandwidth (MHz) | ≥ 20 | 129.6 | 101.6 | 111.2 | 154.1 | met |
+| input_p1db (dBm) | ≥ −12 | −15.42 | −17.52 | −16.75 | −13.67 | missed, pending |
+| input_noise, estimate (nV/√Hz) | ≤ 10 | 7.30 | | | | met |
+| input_noise_stretch, estimate (nV/√Hz) | ≤ 6 | 7.30 | | | | missed (stretch) |
+| if_offset, mean ± 3σ of 30 samples (mV) | ±30 | −11.9 to 10.6 | | | | met |
+| supply_current (mA) | ≤ 6 | 3.81 | | | | met |
 | model_gain (dB) | ±1 | | | | | no model yet, pending |
-| quad_current_mismatch, σ/mean of I_q over 30 samples | ≤ 0.0333 | 0.122 | | | | missed, pending |
+| replica_loop_stability, phase margin (deg) | ≥ 45 | 80.1 | 82.7 | 84.8 | 79.2 | met |
+| quad_current_mismatch, σ/mean of I_q over 30 samples | ≤ 0.0333 | 0.123 | | | | missed, pending |
+| conversion_gain_mismatch, worst of 30 samples (dB) | ≥ 12 | | 11.01 | | | missed, pending |
 
 The corners are tt (1.8 V, 27 °C), ss_hot (1.62 V, 85 °C, res and cap high), ss_cold (1.62 V, −40 °C,
 res and cap high) and ff_hot (1.98 V, 85 °C, res and cap low). The noise figure is an estimate from
-.noise with the quad held switched, because ngspice has no periodic noise analysis. The last row is the
-project's own, on the quad current spread from mismatch.
+.noise with the quad held switched, because ngspice has no periodic noise analysis. The last three rows
+are the project's own: the stability of the bias replica loop, the quad current spread from mismatch,
+and the gain of 30 mismatch samples at ss_hot.
 
 ![Gain against input level](doc/compression.png)
 
