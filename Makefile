@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 CONFIG := signoff/islbleed.toml
 ACTIVATE := . $(VENV)/bin/activate
 
-.PHONY: all venv test demo signoff check pending clean
+.PHONY: all venv test demo blocks signoff check pending clean
 
 all: venv
 
@@ -24,6 +24,17 @@ test: venv
 # main job on the typical corner
 demo: venv
 	$(ACTIVATE) && signoff sim $(CONFIG) function --corner tt
+
+# one-corner block testbenches, run while designing
+blocks: venv
+	mkdir -p build/blocks
+	cp $(PDK_ROOT)/sky130A/libs.tech/combined/spinit build/blocks/.spiceinit
+	cd build/blocks && for block in bias if_buffer core; do \
+		echo "block $$block"; \
+		ngspice -b ../../benches/blocks/$$block.sp > $$block.log 2>&1 || exit 1; \
+		grep -E '^[a-z_0-9]+ = ' $$block.log; \
+	done
+	$(PYTHON) benches/blocks/core.py build/blocks
 
 signoff: venv
 	$(ACTIVATE) && signoff run $(CONFIG)

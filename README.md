@@ -61,6 +61,10 @@ Pass the tests, the whole sign-off run and the pending list, as CI does:
 
     make check
 
+While you design, `make blocks` runs the one-corner testbenches of the bias block, the IF buffer and
+the mixer core at tt, and `signoff sim signoff/islbleed.toml BENCH --corner tt` runs one sign-off
+testbench at one corner.
+
 `make check` is the project's test command, and `.ci/run` calls it on a clean clone. The CI wall time of
 the first run on an 8-core machine is recorded below.
 
