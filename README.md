@@ -70,7 +70,7 @@ the first run on an 8-core machine is recorded below.
 
 | Run | Wall time |
 |---|---|
-| first cut, schematic, 8 cores | 124 s, of which the sign-off run is 80 s |
+| first cut, schematic, 8 cores | 163 s, of which the sign-off run is about 100 s |
 
 ## Pins
 
