@@ -12,18 +12,11 @@ ROOT = Path(__file__).resolve().parent.parent
 
 DECK = """\
 islbleed replica loop gain
-.include {header}
-.include {netlist}
-.include {root}/cells/islbleed.spice
-.include {root}/benches/fixture.spice
-
+{includes}
 * LO and RF at rest
 .param arf=0 alo=0
 
-vdd vdd 0 {vdd}
-vref nref 0 0.5
-xdut rfp rfn lop lon ifp ifn iref vdd 0 islbleed
-
+{mixer}
 .control
 set num_threads=1
 set wr_singlescale
@@ -89,8 +82,9 @@ def figures():
     # run the two injections
     command.progress(f"double injection, corner {os.environ.get('SIGNOFF_CORNER', '?')}")
     started = time.monotonic()
-    command.run_deck(folder, "loop", DECK.format(header=command.setting("SIGNOFF_HEADER"), netlist=netlist,
-                                                 root=ROOT, vdd=float(command.setting("SIGNOFF_VDD"))))
+    vdd = float(command.setting("SIGNOFF_VDD"))
+    command.run_deck(folder, "loop", DECK.format(includes=command.includes(ROOT, netlist),
+                                                 mixer=command.running_mixer(vdd)))
     command.progress(f"done in {time.monotonic() - started:.1f} s")
 
     data = measure.read_columns(folder / "loop.txt", ["loop_re", "loop_im"])

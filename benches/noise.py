@@ -28,13 +28,6 @@ GROUPS = [
 RF_GROUPS = ["transconductor", "bleed"]
 IF_GROUPS = ["quad", "loads", "buffer", "bias"]
 
-INCLUDES = """\
-.include {header}
-.include {netlist}
-.include {root}/cells/islbleed.spice
-.include {root}/benches/fixture.spice
-"""
-
 HELD_DECK = """\
 islbleed noise, quad held switched
 {includes}
@@ -95,10 +88,7 @@ islbleed noise, conversion gain of the running mixer
 * RF at -40 dBm available
 .param arf=8.944m alo=0.4
 
-vdd vdd 0 {vdd}
-vref nref 0 0.5
-xdut rfp rfn lop lon ifp ifn iref vdd 0 islbleed
-
+{mixer}
 .control
 set num_threads=1
 set wr_singlescale
@@ -182,8 +172,7 @@ def figures():
     folder = bench.run_folder()
     folder.mkdir(parents=True, exist_ok=True)
     command.write_init(folder)
-    includes = INCLUDES.format(header=command.setting("SIGNOFF_HEADER"),
-                               netlist=command.setting("SIGNOFF_NETLIST"), root=ROOT)
+    includes = command.includes(ROOT)
     vdd = float(command.setting("SIGNOFF_VDD"))
 
     # run the held decks
@@ -214,7 +203,8 @@ def figures():
     # run the mixer with the LO for the conversion gain
     command.progress("transient of the running mixer for the conversion gain")
     started = time.monotonic()
-    command.run_deck(folder, "conversion_gain", GAIN_DECK.format(includes=includes, vdd=vdd))
+    command.run_deck(folder, "conversion_gain",
+                     GAIN_DECK.format(includes=includes, mixer=command.running_mixer(vdd)))
     command.progress(f"transient done in {time.monotonic() - started:.1f} s")
     data = measure.read_columns(folder / "conversion_gain.txt", ["v(ifp)", "v(ifn)", "v(rfp)", "v(rfn)"])
     conversion_gain_db = bench.conversion_gain(data, GAIN_WINDOW_START)

@@ -3,6 +3,8 @@ Design notes
 
 Each entry is a failure met while the first cut was built, with its cause and the fix that is now in
 the cells or testbenches. Figures are from the schematic at the typical corner unless a corner is named.
+They come from one-corner runs of the project's testbenches on trial copies of the cells, except where a
+sign-off run is named.
 
 Junction resistance of fingered devices
 ---------------------------------------

@@ -122,7 +122,9 @@ Review of the first-cut change
 The first cut departs from the plan in its device choices and in its bias block (a low-threshold bleed,
 a wider and less degenerated transconductor, longer quad switches, and a 1/20 replica of one mixer side
 whose quad current is forced and whose vg is driven by a native follower). A reviewer with no part in it
-worked the cases below through the cells in ngspice.
+worked the cases below through the cells in ngspice. The figures in C1 to C6 come from the reviewer's own
+decks on the schematic, which are not part of the project. The last column names the project run that
+holds each case now, and the README gives that run's figures.
 
 .. list-table::
    :header-rows: 1

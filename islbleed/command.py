@@ -23,6 +23,19 @@ def setting(name):
     return value
 
 
+def includes(root, netlist=None):
+    """Include lines of a command deck: the corner's header, the cells, the top level and the fixture."""
+    return (f".include {setting('SIGNOFF_HEADER')}\n"
+            f".include {netlist or setting('SIGNOFF_NETLIST')}\n"
+            f".include {root}/cells/islbleed.spice\n"
+            f".include {root}/benches/fixture.spice\n")
+
+
+def running_mixer(vdd):
+    """Supply, reference and the whole mixer, as the deck testbenches place them."""
+    return f"vdd vdd 0 {vdd}\nvref nref 0 0.5\nxdut rfp rfn lop lon ifp ifn iref vdd 0 islbleed\n"
+
+
 def write_init(folder):
     """Set the kit's compatibility mode, which the fingered devices need, before the decks are read."""
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
