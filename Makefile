@@ -9,9 +9,9 @@ LAYOUTS := gm_stage bleed quad
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv test demo blocks layout signoff check pending clean
+.PHONY: all venv test demo blocks layout model records signoff check pending clean
 
-all: venv layout
+all: venv layout model
 
 venv: $(VENV)/.installed
 
@@ -51,8 +51,23 @@ build/gds/%.gds: layout/%.tcl layout/draw.tcl
 		|| { tail -n 20 magic.log; exit 1; }
 	test -s $@ || { tail -n 20 build/layout/$*/magic.log; echo "no GDS written for $*"; exit 1; }
 
+# the Verilog-A model, compiled for ngspice
+model: build/model/islbleed.osdi
+
+build/model/islbleed.osdi: model/islbleed.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+# records too long for CI, on the model fitted by the model bench at the typical corner (1.8 V)
+RECORDS := build/records
+records: venv layout model
+	rm -rf $(RECORDS)
+	$(ACTIVATE) && signoff sim $(CONFIG) model --corner tt --samples 0 --out $(RECORDS)/fit
+	$(ACTIVATE) && SIGNOFF_VDD=1.8 python benches/records.py $(RECORDS)/fit/spec/model/tt/islbleed_card.spice $(RECORDS)/tt
+	mkdir -p doc/records && cp $(RECORDS)/tt/*.csv doc/records/
+
 # every configuration in signoff/, whole
-signoff: venv layout
+signoff: venv layout model
 	$(ACTIVATE) && status=0; for config in $(CONFIGS); do \
 		echo "signoff run $$config"; signoff run $$config || status=1; \
 	done; exit $$status

@@ -46,28 +46,9 @@ wrdata loop.txt loop_re loop_im
 def probed_top_level(text):
     """The top level with a probe pair between the bias block's vbp and the bleed gates.
 
-    The probe sources go into a copy in the run folder only. The bleed instance is found by its
-    gate port inside islbleed_core, and a top level where it is not there exactly once fails.
+    The probe sources go into a copy in the run folder only.
     """
-    lines = text.splitlines()
-    inside = False
-    found = []
-    for index, line in enumerate(lines):
-        words = line.split()
-        if words[:2] == [".subckt", "islbleed_core"]:
-            inside = True
-        elif words[:1] == [".ends"]:
-            inside = False
-        elif inside and len(words) >= 6 and words[-1] == "bleed" and words[1] == "vbp":
-            found.append(index)
-    if len(found) != 1:
-        raise measure.MeasurementError(f"expected one bleed instance on vbp in islbleed_core, found {len(found)}")
-    index = found[0]
-    words = lines[index].split()
-    words[1] = "loop_gate"
-    lines[index] = " ".join(words)
-    lines[index + 1:index + 1] = ["vloop_probe loop_gate vbp dc 0 ac 1", "iloop_probe vss vbp dc 0 ac 0"]
-    return "\n".join(lines) + "\n"
+    return command.break_bleed_gate(text, ["vloop_probe loop_gate vbp dc 0 ac 1", "iloop_probe vss vbp dc 0 ac 0"])
 
 
 def figures():

@@ -15,9 +15,10 @@ IF_PERIOD = 1.0 / F_IF
 LO_PERIOD = 1.0 / F_LO
 CAL_CURRENT = 100e-6
 
-# probed blocks of the mixer core
-GM_STAGE = "xdut.xcore.xgm"
-QUAD = "xdut.xcore.xquad"
+# probed blocks of the mixer core, as the top level places it
+CORE = "xdut.xcore"
+GM_STAGE = f"{CORE}.xgm"
+QUAD = f"{CORE}.xquad"
 
 # Rs of one side and MPL's source resistor are each this many fixture units in parallel
 RS_UNITS = 5
@@ -46,7 +47,9 @@ def node(block, name):
 
 
 def calibrated(data, column):
-    """Resistance of a fixture calibration unit driven with 100 uA."""
+    """Resistance of a fixture calibration unit driven with 100 uA, over a transient or a DC sweep."""
+    if "time" not in data:
+        return float(np.mean(data[column])) / CAL_CURRENT
     return measure.window_mean(data["time"], data[column], data["time"][0], data["time"][-1]) / CAL_CURRENT
 
 
@@ -55,30 +58,35 @@ def load_resistance(data):
     return calibrated(data, "v(ncal)")
 
 
-def side_traces(data):
-    """Quad current of each side against time: RL's current plus MPL's, read across their resistors."""
-    load = load_resistance(data)
+def load_currents(data, core=CORE):
+    """Current of each side's load source MPL, read across its source resistor."""
     source = calibrated(data, "v(ncal_mpl)") / MPL_UNITS
-    return tuple((data["v(vdd)"] - data[f"v(xdut.xcore.{output})"]) / load
-                 + (data["v(vdd)"] - data[node(QUAD, mpl_source)]) / source
-                 for output, mpl_source in (("outp", "loadsp"), ("outn", "loadsn")))
+    return tuple((data["v(vdd)"] - data[node(f"{core}.xquad", mpl_source)]) / source
+                 for mpl_source in ("loadsp", "loadsn"))
 
 
-def side_currents(data, t_start, t_stop):
+def side_traces(data, core=CORE):
+    """Quad current of each side against time (or sweep): RL's current plus MPL's, read across their resistors."""
+    load = load_resistance(data)
+    return tuple((data["v(vdd)"] - data[node(core, output)]) / load + mpl
+                 for output, mpl in zip(("outp", "outn"), load_currents(data, core)))
+
+
+def side_currents(data, t_start, t_stop, core=CORE):
     """Mean quad current of each side over the window."""
-    return tuple(measure.window_mean(data["time"], trace, t_start, t_stop) for trace in side_traces(data))
+    return tuple(measure.window_mean(data["time"], trace, t_start, t_stop) for trace in side_traces(data, core))
 
 
-def quad_current(data, t_start, t_stop):
+def quad_current(data, t_start, t_stop, core=CORE):
     """Mean quad current of the two sides."""
-    positive, negative = side_currents(data, t_start, t_stop)
+    positive, negative = side_currents(data, t_start, t_stop, core)
     return 0.5 * (positive + negative)
 
 
-def quad_columns():
+def quad_columns(core=CORE):
     """Columns that side_currents reads."""
-    return ["v(vdd)", "v(ncal)", "v(ncal_mpl)", "v(xdut.xcore.outp)", "v(xdut.xcore.outn)",
-            node(QUAD, "loadsp"), node(QUAD, "loadsn")]
+    return ["v(vdd)", "v(ncal)", "v(ncal_mpl)", node(core, "outp"), node(core, "outn"),
+            node(f"{core}.xquad", "loadsp"), node(f"{core}.xquad", "loadsn")]
 
 
 def amplitude(data, plus, minus, frequency, t_start):
@@ -87,10 +95,10 @@ def amplitude(data, plus, minus, frequency, t_start):
     return abs(measure.tone(data["time"], data[plus] - data[minus], frequency, t_start, cycles))
 
 
-def rf_current(data, t_start):
+def rf_current(data, t_start, core=CORE):
     """Differential RF current of the M1 pair, read across Rs."""
     rs = calibrated(data, "v(ncal_rs)") / RS_UNITS
-    return amplitude(data, node(GM_STAGE, "sp"), node(GM_STAGE, "sn"), F_RF, t_start) / rs
+    return amplitude(data, node(f"{core}.xgm", "sp"), node(f"{core}.xgm", "sn"), F_RF, t_start) / rs
 
 
 def divider_ratio(data, t_start):
@@ -107,9 +115,9 @@ def efficiency(data, t_start):
     return measure.switching_efficiency(output, load_resistance(data), rf_current(data, t_start))
 
 
-def rf_columns():
+def rf_columns(core=CORE):
     """Columns that rf_current and divider_ratio read."""
-    return ["v(rfp)", "v(rfn)", "v(ncal_rs)"] + [node(GM_STAGE, name) for name in ("gp", "gn", "sp", "sn")]
+    return ["v(rfp)", "v(rfn)", "v(ncal_rs)"] + [node(f"{core}.xgm", name) for name in ("gp", "gn", "sp", "sn")]
 
 
 def conversion_gain(data, t_start):

@@ -23,12 +23,17 @@ def setting(name):
     return value
 
 
-def includes(root, netlist=None):
-    """Include lines of a command deck: the corner's header, the cells, the top level and the fixture."""
-    return (f".include {setting('SIGNOFF_HEADER')}\n"
-            f".include {netlist or setting('SIGNOFF_NETLIST')}\n"
-            f".include {root}/cells/islbleed.spice\n"
-            f".include {root}/benches/fixture.spice\n")
+def includes(root, netlist=None, cells=True):
+    """Include lines of a command deck: the corner's header, the cells, the top level and the fixture.
+
+    Without cells, only the header and the fixture: a deck of the model, whose fixture still needs the kit.
+    """
+    header = f".include {setting('SIGNOFF_HEADER')}\n"
+    fixture = f".include {root}/benches/fixture.spice\n"
+    if not cells:
+        return header + fixture
+    return (header + f".include {netlist or setting('SIGNOFF_NETLIST')}\n"
+            f".include {root}/cells/islbleed.spice\n" + fixture)
 
 
 def running_mixer(vdd):
@@ -52,3 +57,57 @@ def run_deck(folder, name, text):
     if result.returncode != 0 or failures:
         detail = failures[0] if failures else f"exit status {result.returncode}"
         raise measure.MeasurementError(f"ngspice failed on {deck.name} ({detail}), see {log}")
+
+
+def break_bleed_gate(text, inserted):
+    """The top level with the bleed gates of islbleed_core on their own node, loop_gate, and lines inserted.
+
+    The bleed instance is found by its gate port inside islbleed_core, and a top level where it is not
+    there exactly once fails.
+    """
+    lines = text.splitlines()
+    inside = False
+    found = []
+    for index, line in enumerate(lines):
+        words = line.split()
+        if words[:2] == [".subckt", "islbleed_core"]:
+            inside = True
+        elif words[:1] == [".ends"]:
+            inside = False
+        elif inside and len(words) >= 6 and words[-1] == "bleed" and words[1] == "vbp":
+            found.append(index)
+    if len(found) != 1:
+        raise measure.MeasurementError(f"expected one bleed instance on vbp in islbleed_core, found {len(found)}")
+    index = found[0]
+    words = lines[index].split()
+    words[1] = "loop_gate"
+    lines[index] = " ".join(words)
+    lines[index + 1:index + 1] = list(inserted)
+    return "\n".join(lines) + "\n"
+
+
+def probe_gm_drains(text):
+    """The top level with zero-volt probes between the quad source nodes and the gm_stage's drain ports.
+
+    The probes read the current that the transconductor delivers to, or takes back from, dp and dn.
+    The gm_stage instance of islbleed_core must be there exactly once, on dp and dn.
+    """
+    lines = text.splitlines()
+    inside = False
+    found = []
+    for index, line in enumerate(lines):
+        words = line.split()
+        if words[:2] == [".subckt", "islbleed_core"]:
+            inside = True
+        elif words[:1] == [".ends"]:
+            inside = False
+        elif inside and len(words) == 8 and words[-1] == "gm_stage" and words[4:6] == ["dp", "dn"]:
+            found.append(index)
+    if len(found) != 1:
+        raise measure.MeasurementError(f"expected one gm_stage instance on dp and dn in islbleed_core, found {len(found)}")
+    index = found[0]
+    words = lines[index].split()
+    words[4:6] = ["dp_m1", "dn_m1"]
+    lines[index] = " ".join(words)
+    lines[index + 1:index + 1] = ["vprobe_dp dp dp_m1 0", "vprobe_dn dn dn_m1 0"]
+    return "\n".join(lines) + "\n"

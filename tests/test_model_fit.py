@@ -1,0 +1,161 @@
+"""Tests of the model's parameter fits: known answers, and garbled inputs that must fail."""
+
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from islbleed import model
+from islbleed.measure import MeasurementError
+
+VERILOG_A = Path(__file__).resolve().parent.parent / "model" / "islbleed.va"
+
+
+def test_card_names_every_parameter_of_the_verilog_a_model():
+    declared = re.findall(r"^\s*parameter real (\w+)", VERILOG_A.read_text(), re.MULTILINE)
+    fitted = [name for name, _, _ in model.PARAMETERS]
+    print("parameters the bench fits but the model lacks:", sorted(set(fitted) - set(declared)))
+    assert set(fitted) <= set(declared)
+    # r_ref only sets the reference pin's level and is left at its default
+    assert set(declared) - set(fitted) == {"r_ref"}
+
+
+def test_transconductor_fit_recovers_gm_and_g3():
+    gm, g3 = 12e-3, -20e-3
+    gates = np.array([0.005, 0.05, 0.1, 0.15, 0.2])
+    currents = [model.fundamental(lambda v: model.transconductor(v, gm, g3), a) for a in gates]
+    found_gm, found_g3 = model.fit_transconductor(gates, currents)
+    print(f"gm {found_gm:.5g} against {gm}, g3 {found_g3:.5g} against {g3}")
+    assert found_gm == pytest.approx(gm, rel=2e-3)
+    assert found_g3 == pytest.approx(g3, rel=0.02)
+
+
+def test_transconductor_without_compression_has_no_third_order_term():
+    gates = np.array([0.01, 0.05, 0.1])
+    found_gm, found_g3 = model.fit_transconductor(gates, 0.01 * gates * np.array([1.0, 1.01, 1.02]))
+    assert found_gm == pytest.approx(0.01)
+    assert found_g3 == 0.0
+
+
+@pytest.mark.parametrize("gates, currents", [
+    ([0.01, 0.05], [1e-4, 5e-4]),                  # too few levels
+    ([0.01, 0.05, 0.1], [1e-4, 5e-4]),             # unequal lengths
+    ([0.05, 0.01, 0.1], [5e-4, 1e-4, 1e-3]),       # not rising
+    ([0.01, 0.05, 0.1], [1e-4, -5e-4, 1e-3]),      # a negative current
+    ([0.01, np.nan, 0.1], [1e-4, 5e-4, 1e-3]),     # a NaN
+])
+def test_transconductor_fit_rejects_garbled_input(gates, currents):
+    with pytest.raises(MeasurementError):
+        model.fit_transconductor(gates, currents)
+
+
+def test_switching_efficiency_limits():
+    # a square LO gives 1; a small one is linear: fundamental A/v_x over 4/pi
+    assert model.switching_efficiency(10.0, 0.01) == pytest.approx(1.0, abs=2e-3)
+    assert model.switching_efficiency(0.001, 0.1) == pytest.approx(0.01 * math.pi / 4.0, rel=1e-3)
+    with pytest.raises(MeasurementError):
+        model.switching_efficiency(0.0, 0.1)
+
+
+def test_node_time_constant():
+    assert model.node_time_constant(1.0 / math.sqrt(2.0), 1e9) == pytest.approx(1.0 / (2.0 * math.pi * 1e9))
+    assert model.node_time_constant(1.05, 1e9) == 0.0
+    with pytest.raises(MeasurementError):
+        model.node_time_constant(-0.5, 1e9)
+
+
+def test_steering_fit_recovers_the_width_either_sign():
+    v = np.linspace(-0.6, 0.6, 121)
+    for sign in (1.0, -1.0):
+        out = sign * 0.19 * np.tanh((v - 0.012) / 0.21) + 0.003
+        assert model.fit_steering(v, out) == pytest.approx(0.21, rel=1e-3)
+
+
+def test_steering_fit_rejects_a_flat_output():
+    v = np.linspace(-0.6, 0.6, 121)
+    with pytest.raises(MeasurementError):
+        model.fit_steering(v, np.zeros_like(v))
+
+
+def test_floor_fit_recovers_level_and_width():
+    v = np.linspace(0.25, 1.1, 60)
+    share = model.floor_factor(v, 0.31, 0.12)
+    found = model.fit_floor(v, share)
+    assert found == pytest.approx((0.31, 0.12), rel=1e-3)
+
+
+def test_floor_fit_fails_when_the_floor_is_not_reached():
+    v = np.linspace(0.8, 1.1, 20)
+    with pytest.raises(MeasurementError):
+        model.fit_floor(v, np.ones_like(v))
+
+
+def test_ceiling_fit_recovers_current_and_width():
+    v_sd = np.linspace(0.02, 0.8, 40)
+    current = 0.48e-3 * np.tanh(v_sd / 0.11)
+    found = model.fit_ceiling(v_sd, current)
+    assert found[0] == pytest.approx(0.48e-3, rel=1e-3)
+    assert found[1] == pytest.approx(0.11, rel=1e-3)
+
+
+def test_clip_fit_recovers_the_width():
+    demand = np.linspace(0.9e-3, -0.6e-3, 50)
+    assert model.fit_clip(demand, model.softplus(demand, 40e-6)) == pytest.approx(40e-6, rel=1e-3)
+
+
+def test_clip_fit_fails_when_the_demand_stays_positive():
+    demand = np.linspace(0.9e-3, 0.2e-3, 50)
+    with pytest.raises(MeasurementError):
+        model.fit_clip(demand, demand)
+
+
+def test_output_balance_and_load_resistance_hold_the_level():
+    vdd, v_cm, iq = 1.8, 1.06, 0.86e-3
+    w_ceil, v_floor, w_floor = 0.11, 0.3, 0.12
+    rl = 1.9e3
+    i_load = model.output_balance(vdd, v_cm, iq, rl, w_ceil, v_floor, w_floor)
+    sink = iq * float(model.floor_factor(v_cm, v_floor, w_floor))
+    assert (vdd - v_cm) / rl + i_load * math.tanh((vdd - v_cm) / w_ceil) == pytest.approx(sink)
+    # the slopes of the two limits only lower the resistance, so rl comes out above the measured r_eff
+    assert model.load_resistance(1.6e3, vdd, v_cm, iq, i_load, w_ceil, v_floor, w_floor) > 1.6e3
+    with pytest.raises(MeasurementError):
+        model.output_balance(vdd, 1.9, iq, rl, w_ceil, v_floor, w_floor)
+
+
+def test_model_card_needs_every_parameter():
+    values = {name: 1.0 for name, _, _ in model.PARAMETERS}
+    card = model.model_card("islbleed_card", values)
+    assert card.startswith(".model islbleed_card islbleed_model ")
+    assert card.count("=") == len(model.PARAMETERS)
+    del values["v_x"]
+    with pytest.raises(MeasurementError):
+        model.model_card("islbleed_card", values)
+
+
+def test_matched_width_of_a_tanh_curve_is_its_own_width():
+    v = np.linspace(-0.6, 0.6, 121)
+    out = -0.19 * np.tanh((v + 0.01) / 0.2) + 0.002
+    v_x, efficiency = model.matched_width(v, out, 0.36)
+    assert v_x == pytest.approx(0.2, rel=5e-3)
+    assert efficiency == pytest.approx(model.switching_efficiency(0.36, 0.2), rel=5e-3)
+
+
+def test_matched_width_of_a_harder_curve_is_narrower_than_its_least_squares_width():
+    v = np.linspace(-0.6, 0.6, 241)
+    out = 0.19 * np.clip(v / 0.25, -1.0, 1.0)
+    v_x, _ = model.matched_width(v, out, 0.36)
+    assert v_x < model.fit_steering(v, out)
+
+
+def test_matched_width_needs_the_sweep_to_cover_the_lo():
+    v = np.linspace(-0.3, 0.3, 61)
+    with pytest.raises(MeasurementError):
+        model.matched_width(v, np.tanh(v / 0.2), 0.36)
+
+
+def test_width_for_efficiency_inverts_the_switching_efficiency():
+    assert model.width_for_efficiency(0.36, model.switching_efficiency(0.36, 0.15)) == pytest.approx(0.15, rel=1e-6)
+    with pytest.raises(MeasurementError):
+        model.width_for_efficiency(0.36, 1.02)
