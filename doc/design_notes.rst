@@ -190,52 +190,74 @@ holds up to G of 13.0 dB. At ss_cold the gain is 14.8 dB, because the gain sprea
 2 dB short, as measured. Meeting -12 dBm at 1.62 V needs the spread under about 1 dB, which this bias
 cannot give (a constant-gm bias is the candidate), so the row stays pending at ss_hot and ss_cold.
 
+
 Model parameters from block runs
 --------------------------------
 
-The model bench (``benches/model.py``) takes every parameter of ``model/islbleed.va`` from runs of the
-core, never of the top level, and compares the model's conversion gain with the transistors' on the gain
-stimulus. Four ways of splitting the signal path were run, each with ``signoff sim signoff/islbleed.toml
-model --corner tt,ss_hot,ss_cold,ff_hot --samples 0`` on the extracted core (gm_stage, bleed and quad
-extracted, the IF buffer and bias as schematics). gain_error_db, the model less the transistors:
+The model bench takes every parameter of ``model/islbleed.va`` from runs of the core (``islbleed_core``),
+never of the top level, and compares the model's conversion gain with the transistors' on the gain
+stimulus. The splits of the signal path below were run with ``signoff sim signoff/islbleed.toml model
+--corner tt,ss_hot,ss_cold,ff_hot --samples 0`` on the extracted core (gm_stage, bleed and quad
+extracted, the IF buffer and bias as schematics). gain_error_db is the model less the transistors:
 
 =====================================================================  ======  ======  =======  ======
 Split                                                                  tt      ss_hot  ss_cold  ff_hot
 =====================================================================  ======  ======  =======  ======
-1. Gm from the Rs drop with the quad held; efficiency from an ideal     -0.73   -0.49   -0.50    -1.19
+1. Gm from the Rs drop with the quad held, efficiency from an ideal     -0.73   -0.49   -0.50    -1.19
    test current at dp and dn with the LO running
 2. Gm and the quad's input both read as the current at the gm_stage's   -0.06   +0.41   +0.50    -0.94
    drain ports, through zero-volt probes
 3. As 2, with the held gates moved so that dp sits at its mean with     +0.00   +0.42   +0.41    -0.85
    the LO running (62 mV lower)
-4. As 3, with v_x narrowed where the running quad commutates harder     see the README's CI run
+4. As 3, with v_x narrowed where the running quad commutates harder     +0.31   +0.42   +0.41    +0.18
    than its DC steering curve
+5. As 4, with the steering curve referred to its plateau, the floor     +0.35   +0.44   +0.44    +0.25
+   referred to the transfer's first slope and the source-node pole
+   following the root of each side's current (the sign-off bench)
 =====================================================================  ======  ======  =======  ======
 
 Split 1 misses at ff_hot. An ideal current at dp divides between the quad with the bleed and the
-gm_stage's drain port, which takes back 17 to 20% of it (its drain capacitance and the Miller path through
-Cgd to a gate held by the divider). M1's own current does not flow back into M1, so the quad's efficiency
-read that way is about 1.1 dB low: with M1 driven through its gate, the output per ampere at the drain
-ports was 916 V/A at tt against 761 V/A for the ideal test current (one run with both, LO running). The
-fix is split 2: the quad's input is the test current plus the current that the ports carry, and Gm is
-what the ports deliver into the held quad. Split 3 removes the 4% by which Gm read high with the held
-gates 0.2 V above the LO's mean level. At ff_hot the running quad's efficiency (0.92) then exceeded what
-a tanh fitted to the DC steering curve gives at the gates' LO amplitude (0.82), so no source-node pole could
-make up the difference and the model read low; split 4 narrows v_x to the running efficiency there and
-sets the source-node pole to zero.
+gm_stage's drain port, which takes back 17 to 20% of it through its drain capacitance and the Miller path
+through Cgd to a gate that the divider holds. M1's own current does not flow back into M1, so the
+quad's efficiency read that way is about 1.1 dB low. In one run with M1 driven through its gate and the
+LO running, the output per ampere at the drain ports was 916 V/A at tt, against 761 V/A for the ideal
+test current. In split 2 the quad's input is the test current plus the current that the ports carry,
+and Gm is what the ports deliver into the held quad. Split 3 lowers Gm by 2% (11.43 to 11.20 mS at tt),
+because the held gates had dp 62 mV above its running mean. At ff_hot the running quad's efficiency (0.92)
+then exceeded what a tanh fitted to the DC steering curve gives at the gates' LO amplitude, so no
+source-node pole could make up the difference. Split 4 narrows v_x to the running efficiency where that
+happens, and the source-node pole is then zero.
 
-Two block-run readings were not usable and are not fitted:
+The bench of split 4 normalised the steering curve by its least-squares tanh, whose swing is 3 to 5%
+above the curve's real plateau, while the efficiency is referred to the held transimpedance, which equals
+the plateau. Split 5 refers both to the plateau, which narrows v_x only at ff_hot (running efficiency
+1.06 times the DC curve's). There the source node cannot follow the LO's edges, which steepens the pair.
+The bench fails if that ratio exceeds 1.15.
+
+Three block-run readings are not fitted, or not as first written:
 
 * The clip's width. In the DC transfer of the held quad, the side whose demand reaches zero keeps about
-  0.23 mA at tt, because the bleed device leaves saturation as the source node rises; at 2.44 GHz the
-  node's capacitance does not follow. Fitting that curve gave a clip width of 0.3 to 0.5 mA, which cost
-  0.46 dB of small-signal gain. The model rounds the clip over I_q/20 instead.
-* The common-mode loop in the DC transfer. With it closed, the loop moved I_q to hold the outputs'
-  mean once one side reached its floor, so the transfer holds the bleed gates at their operating point.
+  0.23 mA at tt, because the bleed device leaves saturation as the source node rises. At 2.44 GHz the
+  node's capacitance does not follow. A fit to that curve gave 0.3 to 0.5 mA, which cost 0.46 dB of
+  small-signal gain. The model rounds the clip over I_q/20.
+* The common-mode loop in the DC transfer. With it closed, the loop moved I_q to hold the outputs' mean
+  once one side reached its floor, so the transfer holds the bleed gates at their operating point.
+* The floor. The transfer's first slope (0.78 to 0.87 of the test current reaches the side) is the
+  small-signal division at dp, which the efficiency already holds. Read against the full test current,
+  the floor also took that division and bent from the output's rest level, so the model compressed
+  1.38 dB early at ss_cold. The floor is now the fall below the first slope.
 
-With split 1's parameters, whose source-node pole was 33 ps at I_q and followed the inverse of each
-side's current, the model's P1dB at tt was -15.4 dBm (``make records`` on that card), 3.5 dB below the
-transistors: the pole's time constant grows at each side's trough and takes RF current with it. With the
-port split the pole is zero at every corner, and the model's P1dB is within 0.3 dB of the transistors' at
-tt (``signoff sim signoff/islbleed.toml model_p1db --corner tt``, -11.93 against -12.16 dBm on the
-model bench's level grid).
+With split 1's parameters, whose source-node pole was 33 ps at I_q and followed the inverse of each side's
+current, the model's P1dB at tt was -15.4 dBm (``make records`` on that card), 3.5 dB below the
+transistors, because the pole's time constant grows at each side's trough and takes RF current with it.
+The pole now follows the root of the current, as a switch pair's conductance does in strong inversion.
+
+The first compression comparison interpolated between -40 and -14 dBm, a gap that misplaced the model's
+1 dB point by about 0.9 dB at ss_cold. The model compression bench now runs the p1db bench's own levels
+and fails when the 1 dB point lies between levels more than 3 dB apart. Its figures are in the README.
+
+model_gain compares the model with the top level. Every block run simulates the core with its bias
+block, loop and follower, so a slip inside ``islbleed_core`` reaches the block runs and the transistors
+alike and leaves the gain error unchanged. What model_gain sees is the top level, the split of the
+signal path into the model's terms, and the model itself. The planted LO fault is a gross one (82.7 dB of
+gain error at tt) that conversion_gain would also catch.

@@ -137,23 +137,26 @@ def width_for_efficiency(gate_amplitude, efficiency):
     return float(optimize.brentq(lambda width: switching_efficiency(gate_amplitude, width) - efficiency, 1e-4, 10.0))
 
 
-def matched_width(v_gate, v_out, gate_amplitude):
+def matched_width(v_gate, v_out, gate_amplitude, plateau):
     """Commutation width whose tanh has the fundamental of the measured steering curve at the LO amplitude.
 
-    The curve is normalised by its least-squares tanh's swing and centre, taken about its offset, and
-    its fundamental under gate_amplitude*sin is matched, since a least-squares tanh is softer than a
-    MOS pair near full steering. Returns (v_x, measured switching efficiency).
+    The curve is taken about the mean of its two ends and divided by its plateau, the output with the
+    test current fully steered, which is also what the efficiency is referred to. A least-squares tanh
+    would be softer than a MOS pair near full steering and would overstate the plateau.
+    Returns (v_x, measured switching efficiency).
     """
     v_gate = measure._array(v_gate, "gate voltages")
     v_out = measure._array(v_out, "output voltages")
     gate_amplitude = measure._positive(gate_amplitude, "LO amplitude at the gates")
-    if gate_amplitude > min(-v_gate.min(), v_gate.max()):
+    plateau = measure._positive(plateau, "steering plateau")
+    if v_gate.size != v_out.size or v_gate.size < 8 or np.any(np.diff(v_gate) <= 0.0):
+        raise measure.MeasurementError("the steering curve needs eight or more rising gate voltages")
+    if gate_amplitude > min(-v_gate[0], v_gate[-1]):
         raise measure.MeasurementError("the steering sweep does not reach the LO amplitude")
-    k, offset, _, centre = _steering_parameters(v_gate, v_out)
-    shape = lambda v: (np.interp(v + offset, v_gate, v_out) - centre) / k
+    centre = 0.5 * (v_out[0] + v_out[-1])
+    sign = 1.0 if v_out[-1] > v_out[0] else -1.0
+    shape = lambda v: sign * (np.interp(v, v_gate, v_out) - centre) / plateau
     efficiency = fundamental(shape, gate_amplitude) / (4.0 / math.pi)
-    if not 0.0 < efficiency < 1.0:
-        raise measure.MeasurementError(f"steering curve gives a switching efficiency of {efficiency:.4g}")
     return width_for_efficiency(gate_amplitude, efficiency), float(efficiency)
 
 

@@ -32,6 +32,8 @@ GM_STEP = 12e-9                  # each level's transient
 GM_START = 7.5e-9                # its window starts here, ten RF periods long
 GAIN_START = 60e-9               # the gain bench's settling
 CLIP_SHARE = 0.05                # the clip's rounding over I_q
+STEER_AMPS = 50e-6               # test current a side in the steering sweep
+ETA_NODE_LIMIT = 1.15            # running efficiency over the DC curve's that is still taken as commutation
 
 HELD = """\
 * hold the quad: the gates of one pair v(nvd)/2 up, the other's down, about the LO bias
@@ -124,8 +126,8 @@ let zout = abs({node("outp")} - {node("outn")})
 let zif = abs(v(ifp) - v(ifn))
 wrdata held_ac.txt zout zif
 
-* output against the differential gate voltage, 50 uA of test current
-alter @vit[dc] = 50u
+* output against the differential gate voltage, with a test current
+alter @vit[dc] = {STEER_AMPS:.6g}
 dc vvd -0.6 0.6 0.01
 let vout = {node("outp")} - {node("outn")}
 wrdata steer.txt vout
@@ -279,6 +281,7 @@ class Runs:
         bandwidth = measure.minus_3db_frequency(ac["frequency"], ac["zif"])
         extra["bw_mhz"] = bandwidth / 1e6
         extra["r_eff_ohm"] = r_eff
+        self.z_out_lf = float(ac["zout"][0])
         self.z_out_at = lambda f: float(np.interp(math.log(f), np.log(ac["frequency"]), ac["zout"]))
 
         # commutation width
@@ -298,9 +301,15 @@ class Runs:
         test = sweep(data)
         positive, negative = bench.side_traces(data, CORE)
         mpl_p, mpl_n = bench.load_currents(data, CORE)
-        share = positive / (positive[0] + test)
-        fit_range = test <= 0.9 * positive[0]
-        values["v_floor"], values["w_floor"] = model.fit_floor(data[node("outp")][fit_range], share[fit_range])
+        # The transfer's first slope is the small-signal division of the test current at dp, which the
+        # efficiency already holds, so the floor is the fall below that line.
+        start = test <= 0.1 * positive[0]
+        if np.count_nonzero(start) < 3:
+            raise measure.MeasurementError("transfer.txt: fewer than three points on its first slope")
+        division = np.polyfit(test[start], positive[start], 1)[0]
+        share = positive / (positive[0] + division * test)
+        extra["dc_division"] = division
+        values["v_floor"], values["w_floor"] = model.fit_floor(data[node("outp")], share)
         _, values["w_ceil"] = model.fit_ceiling(data["v(vdd)"] - data[node("outn")], mpl_n)
         # The clip's width is not fitted here: in this DC transfer the clipped side keeps its current because
         # the bleed device leaves saturation as the source node rises, which the node's capacitance does not
@@ -344,16 +353,22 @@ class Runs:
         output = abs(fundamental(data, node("outp"), TEST_IF, TEST_START, if_cycles, minus=node("outn")))
         eta = output / (2.0 / math.pi * 0.5 * into_quad * self.z_out_at(TEST_IF))
         # The DC steering curve gives v_x, and what the running quad loses beyond it is the source-node pole.
-        # Where the running quad commutates harder than its DC curve, v_x is narrowed to its efficiency.
-        values["v_x"], eta_switch = model.matched_width(sweep(self.steer), self.steer["vout"], lo_gates)
+        # Where the running quad commutates harder than its DC curve (dp cannot follow the LO's edges, which
+        # steepens the pair), v_x is narrowed to the running efficiency and the pole is zero.
+        plateau = STEER_AMPS * self.z_out_lf
+        values["v_x"], eta_switch = model.matched_width(sweep(self.steer), self.steer["vout"], lo_gates, plateau)
+        v_x_dc = values["v_x"]
         eta_node = eta / eta_switch
+        if eta_node > ETA_NODE_LIMIT:
+            raise measure.MeasurementError(f"the running quad's efficiency is {eta_node:.3f} of its DC curve's, "
+                                           f"above {ETA_NODE_LIMIT}, so one of the two readings is wrong")
         if eta_node >= 1.0:
             values["v_x"] = model.width_for_efficiency(lo_gates, eta)
         values["tau"] = model.node_time_constant(min(eta_node, 1.0), F_TEST)
         self.running_source = 0.5 * (measure.window_mean(data["time"], data["v(dp)"], TEST_START, stop)
                                      + measure.window_mean(data["time"], data["v(dn)"], TEST_START, stop))
         return {"eta": eta, "eta_switch": eta_switch, "eta_node": eta_node, "v_cm": v_cm, "if_cm": if_cm,
-                "running_dp_v": self.running_source,
+                "running_dp_v": self.running_source, "v_x_dc_mv": v_x_dc * 1e3,
                 "lo_gate_v": lo_gates, "port_share": abs(ports) / abs(pulled)}
 
     def parameters(self):

@@ -93,9 +93,9 @@ module islbleed_model(rfp, rfn, lop, lon, ifp, ifn, iref, vdd, vss);
         i_p = softplus(iq + 0.5 * i_d, i_clip);
         i_n = softplus(iq - 0.5 * i_d, i_clip);
 
-        // source-node poles: the switch pair's conductance, and so 1/tau, is about proportional to its current
-        tau_p = tau * (iq + i_clip) / (i_p + i_clip);
-        tau_n = tau * (iq + i_clip) / (i_n + i_clip);
+        // source-node poles: the switch pair's conductance, and so 1/tau, goes about as the root of its current
+        tau_p = tau * sqrt((iq + i_clip) / (i_p + i_clip));
+        tau_n = tau * sqrt((iq + i_clip) / (i_n + i_clip));
         I(sp) <+ CS * ddt(V(sp));
         I(sp) <+ CS * (V(sp) - KS * i_p) / max(tau_p, 1e-15);
         I(sn) <+ CS * ddt(V(sn));

@@ -24,3 +24,8 @@ def loop():
 @pytest.fixture(scope="module")
 def noise():
     return load_bench("noise")
+
+
+@pytest.fixture(scope="module")
+def model_p1db():
+    return load_bench("model_p1db")

@@ -135,24 +135,27 @@ def test_model_card_needs_every_parameter():
 
 
 def test_matched_width_of_a_tanh_curve_is_its_own_width():
-    v = np.linspace(-0.6, 0.6, 121)
-    out = -0.19 * np.tanh((v + 0.01) / 0.2) + 0.002
-    v_x, efficiency = model.matched_width(v, out, 0.36)
+    v = np.linspace(-2.0, 2.0, 401)
+    out = -0.19 * np.tanh(v / 0.2) + 0.002
+    v_x, efficiency = model.matched_width(v, out, 0.36, 0.19)
     assert v_x == pytest.approx(0.2, rel=5e-3)
     assert efficiency == pytest.approx(model.switching_efficiency(0.36, 0.2), rel=5e-3)
 
 
-def test_matched_width_of_a_harder_curve_is_narrower_than_its_least_squares_width():
-    v = np.linspace(-0.6, 0.6, 241)
-    out = 0.19 * np.clip(v / 0.25, -1.0, 1.0)
-    v_x, _ = model.matched_width(v, out, 0.36)
-    assert v_x < model.fit_steering(v, out)
+def test_matched_width_takes_the_plateau_it_is_given():
+    # a plateau twice the curve's halves its efficiency, which a wider tanh must match
+    v = np.linspace(-2.0, 2.0, 401)
+    out = 0.19 * np.tanh(v / 0.2)
+    narrow, _ = model.matched_width(v, out, 0.36, 0.19)
+    wide, efficiency = model.matched_width(v, out, 0.36, 0.38)
+    assert efficiency == pytest.approx(0.5 * model.switching_efficiency(0.36, 0.2), rel=5e-3)
+    assert wide > narrow
 
 
 def test_matched_width_needs_the_sweep_to_cover_the_lo():
     v = np.linspace(-0.3, 0.3, 61)
     with pytest.raises(MeasurementError):
-        model.matched_width(v, np.tanh(v / 0.2), 0.36)
+        model.matched_width(v, np.tanh(v / 0.2), 0.36, 1.0)
 
 
 def test_width_for_efficiency_inverts_the_switching_efficiency():
