@@ -261,3 +261,33 @@ block, loop and follower, so a slip inside ``islbleed_core`` reaches the block r
 alike and leaves the gain error unchanged. What model_gain sees is the top level, the split of the
 signal path into the model's terms, and the model itself. The planted LO fault is a gross one (82.7 dB of
 gain error at tt) that conversion_gain would also catch.
+
+Crossed corners
+---------------
+
+Each block's shortest testbench was run once outside CI at five crossings of process, supply,
+temperature and passives that the locked corners do not cover, on the extracted core. Each ran as
+``signoff sim CONFIG BENCH --corner C --samples 0`` on scratch copies of the configurations with the
+crossings added. The locked corners were not changed.
+
+=================  ====================  ========  ========  ===========  ========  ==========
+Crossing           Process, supply,      Divider   Bleed     Quad pole    Gain      Supply
+                   temperature, passives alpha     drain fF  MHz          dB        mA
+=================  ====================  ========  ========  ===========  ========  ==========
+x_ss_cold_low      ss, 1.62 V, -40 C,    0.574     36.2      113.3        13.52     6.47
+                   low
+x_ff_hot_lv        ff, 1.62 V, 85 C, low 0.576     37.2      109.7        11.70     6.61
+x_ff_hot_lv_high   ff, 1.62 V, 85 C,     0.593     37.6      84.7         12.78     5.16
+                   high
+x_ss_hot_hv_low    ss, 1.98 V, 85 C, low 0.576     38.0      106.7        12.16     6.91
+x_ff_cold_hv_high  ff, 1.98 V, -40 C,    0.593     36.6      92.6         14.93     5.60
+                   high
+=================  ====================  ========  ========  ===========  ========  ==========
+
+Every block row holds. The conversion gain misses 12 dB at x_ff_hot_lv, which is ff_hot at 1.62 V:
+M1's Gm falls 0.23 dB with dp 12 mV lower, the switching efficiency 0.16 dB and the follower 0.15 dB. The
+case is kept as the project row conversion_gain_fast_low_supply (ff_hot at 1.62 V) and stands in the
+pending list, because the levers that lift this corner lift every corner and deepen the input_p1db miss at
+1.62 V. The smaller gain spread named under input compression at 1.62 V is the fix for both. The supply
+current exceeds 6 mA at the three crossings with low resistors, because iref follows 1/R of res_high_po;
+supply_current binds at tt only. Compression, noise, offset and the loop were not run at the crossings.

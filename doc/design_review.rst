@@ -111,10 +111,10 @@ shortest run that shows them.
      - A model whose only RF nonlinearity is the clip of I_q reports a P1dB about 1.4 dB too high and an
        IIP3 set by its smoothing width.
      - Would publish wrong linearity figures
-     - The model is not built yet. Its entry on the pending list requires a third-order transconductor term
-       and an output headroom limit from block runs at the same corner, and a check of its P1dB against the
-       p1db testbench before any linearity figure is published.
-     - model_gain, once the model exists
+     - The model carries a third-order transconductor term and soft limits at the headroom floor and
+       ceiling, all from block runs at the same corner. Its P1dB is held within 1 dB of the transistors' by
+       the project row model_p1db before the model's linearity records are published.
+     - model_p1db at every corner
 
 Review of the first-cut change
 ------------------------------
@@ -303,3 +303,59 @@ each one.
      - The replica loop is gone with its row replica_loop_stability. The common-mode loop is held by
        the locked row loop_stability.
      - loop at every corner
+
+Review of the model
+-------------------
+
+The model bench splits the signal path differently from the plan: Gm and the quad's input are read as the
+current at the gm_stage's drain ports, the held gates are moved to the running level of dp, v_x comes
+from a DC steering curve matched at the gates' LO amplitude, the clip width is a fixed share of I_q,
+and the floor and ceiling come from a DC transfer with the bleed gates held. A reviewer with no part in it
+read the model, the bench and its runs at all four corners, and reran parts of them on the extracted
+core. The design notes give the splits that were tried.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The compression comparison interpolated between -40 and -14 dBm. At ss_cold the model had already
+       fallen 1.04 dB at -14 dBm, so its P1dB read -15.01 dBm where a finer grid gives -14.13 dBm.
+     - Wrong model_p1db figure
+     - The comparison runs the p1db bench's levels and fails when the 1 dB point lies between levels more
+       than 3 dB apart.
+     - model_p1db at every corner
+   * - M2
+     - The steering curve was divided by the swing of its least-squares tanh, 3 to 5% above its plateau,
+       while the efficiency is referred to the held transimpedance, which equals the plateau. v_x and the
+       source-node pole were split wrongly, and with a pole following 1/i the model's P1dB at ss_hot fell
+       about 1.3 dB below the transistors'.
+     - model_p1db passed at ss_hot by a slip
+     - Both are referred to the plateau, and the pole follows the root of each side's current. The floor is
+       read against the transfer's first slope, which the efficiency already holds.
+     - model and model_p1db at every corner, which print v_x_dc_mv, eta_switch and eta_node
+   * - M3
+     - Any running efficiency above the DC curve's was turned into a narrower v_x without notice. At
+       ff_hot the ratio is 1.06.
+     - A garbled quad reading could pass
+     - The narrowing stays where the ratio is 1.15 or less, because the source node cannot follow the LO's
+       edges, and the bench fails above it. Both widths are printed.
+     - model at ff_hot
+   * - M4
+     - The notes and the tt compression record came from an older model card.
+     - Stale figures in the documents
+     - Every model figure in the documents is taken from the CI run that the README names.
+     - The README's results
+   * - M5
+     - Every block run simulates the whole core, so a slip inside ``islbleed_core`` changes the block runs and
+       the transistors alike, and the planted LO fault is gross enough for conversion_gain to catch as well.
+     - model_gain is weak evidence for the core
+     - Not changed. The design notes state what model_gain can and cannot see, and model_p1db is the row
+       that separates one parameter set from another.
+     - model_gain with the LO fault at every corner
+
