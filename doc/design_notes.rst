@@ -248,7 +248,7 @@ Three block-run readings are not fitted, or not as first written:
   1.38 dB early at ss_cold. The floor is now the fall below the first slope.
 
 With split 1's parameters, whose source-node pole was 33 ps at I_q and followed the inverse of each side's
-current, the model's P1dB at tt was -15.4 dBm (``make records`` on that card), 3.5 dB below the
+current, the model's P1dB at tt was -15.4 dBm (``benches/records.py`` on that card), 3.5 dB below the
 transistors, because the pole's time constant grows at each side's trough and takes RF current with it.
 The pole now follows the root of the current, as a switch pair's conductance does in strong inversion.
 

@@ -59,13 +59,8 @@ def run_deck(folder, name, text):
         raise measure.MeasurementError(f"ngspice failed on {deck.name} ({detail}), see {log}")
 
 
-def break_bleed_gate(text, inserted):
-    """The top level with the bleed gates of islbleed_core on their own node, loop_gate, and lines inserted.
-
-    The bleed instance is found by its gate port inside islbleed_core, and a top level where it is not
-    there exactly once fails.
-    """
-    lines = text.splitlines()
+def core_instance(lines, matches, what):
+    """Index of the one line inside islbleed_core for which matches(words) holds."""
     inside = False
     found = []
     for index, line in enumerate(lines):
@@ -74,11 +69,22 @@ def break_bleed_gate(text, inserted):
             inside = True
         elif words[:1] == [".ends"]:
             inside = False
-        elif inside and len(words) >= 6 and words[-1] == "bleed" and words[1] == "vbp":
+        elif inside and matches(words):
             found.append(index)
     if len(found) != 1:
-        raise measure.MeasurementError(f"expected one bleed instance on vbp in islbleed_core, found {len(found)}")
-    index = found[0]
+        raise measure.MeasurementError(f"expected one {what} in islbleed_core, found {len(found)}")
+    return found[0]
+
+
+def break_bleed_gate(text, inserted):
+    """The top level with the bleed gates of islbleed_core on their own node, loop_gate, and lines inserted.
+
+    The bleed instance is found by its gate port inside islbleed_core, and a top level where it is not
+    there exactly once fails.
+    """
+    lines = text.splitlines()
+    index = core_instance(lines, lambda words: len(words) >= 6 and words[-1] == "bleed" and words[1] == "vbp",
+                          "bleed instance on vbp")
     words = lines[index].split()
     words[1] = "loop_gate"
     lines[index] = " ".join(words)
@@ -93,19 +99,8 @@ def probe_gm_drains(text):
     The gm_stage instance of islbleed_core must be there exactly once, on dp and dn.
     """
     lines = text.splitlines()
-    inside = False
-    found = []
-    for index, line in enumerate(lines):
-        words = line.split()
-        if words[:2] == [".subckt", "islbleed_core"]:
-            inside = True
-        elif words[:1] == [".ends"]:
-            inside = False
-        elif inside and len(words) == 8 and words[-1] == "gm_stage" and words[4:6] == ["dp", "dn"]:
-            found.append(index)
-    if len(found) != 1:
-        raise measure.MeasurementError(f"expected one gm_stage instance on dp and dn in islbleed_core, found {len(found)}")
-    index = found[0]
+    index = core_instance(lines, lambda words: len(words) == 8 and words[-1] == "gm_stage" and words[4:6] == ["dp", "dn"],
+                          "gm_stage instance on dp and dn")
     words = lines[index].split()
     words[4:6] = ["dp_m1", "dn_m1"]
     lines[index] = " ".join(words)

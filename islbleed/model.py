@@ -160,60 +160,39 @@ def matched_width(v_gate, v_out, gate_amplitude, plateau):
     return width_for_efficiency(gate_amplitude, efficiency), float(efficiency)
 
 
+def _paired(x, y, x_name, y_name, what):
+    """Two equal arrays of eight or more points for a fit."""
+    x = measure._array(x, x_name)
+    y = measure._array(y, y_name)
+    if x.size != y.size or x.size < 8:
+        raise measure.MeasurementError(f"the {what} fit needs eight or more points")
+    return x, y
+
+
+def _solved(error, start, bounds, what):
+    """Least-squares parameters, or a failure that names the fit."""
+    result = optimize.least_squares(error, start, bounds=bounds)
+    if not result.success:
+        raise measure.MeasurementError(f"{what} fit failed: {result.message}")
+    return [float(value) for value in result.x]
+
+
 def fit_floor(v_out, share):
     """v_floor and w_floor from the share of its demanded current that a side carries, against its output."""
-    v_out = measure._array(v_out, "output voltages")
-    share = measure._array(share, "current shares")
-    if v_out.size != share.size or v_out.size < 8:
-        raise measure.MeasurementError("the floor fit needs eight or more points")
+    v_out, share = _paired(v_out, share, "output voltages", "current shares", "floor")
     if share.min() > 0.9:
         raise measure.MeasurementError("the side never reaches its floor in the transfer")
-
-    def error(p):
-        return floor_factor(v_out, p[0], p[1]) - share
-
-    start = [float(v_out.min()), 0.1]
-    result = optimize.least_squares(error, start, bounds=([-1.0, 1e-3], [5.0, 2.0]))
-    if not result.success:
-        raise measure.MeasurementError(f"floor fit failed: {result.message}")
-    return float(result.x[0]), float(result.x[1])
+    return tuple(_solved(lambda p: floor_factor(v_out, p[0], p[1]) - share, [float(v_out.min()), 0.1],
+                         ([-1.0, 1e-3], [5.0, 2.0]), "floor"))
 
 
 def fit_ceiling(v_sd, current):
     """i_load at saturation and w_ceil from the load source's current against its source-drain voltage."""
-    v_sd = measure._array(v_sd, "source-drain voltages")
-    current = measure._array(current, "load currents")
-    if v_sd.size != current.size or v_sd.size < 8:
-        raise measure.MeasurementError("the ceiling fit needs eight or more points")
+    v_sd, current = _paired(v_sd, current, "source-drain voltages", "load currents", "ceiling")
     if current.max() <= 0.0:
         raise measure.MeasurementError("the load source carries no current")
-
-    def error(p):
-        return (p[0] * np.tanh(v_sd / p[1]) - current) / current.max()
-
-    result = optimize.least_squares(error, [current.max(), 0.1], bounds=([0.0, 1e-3], [np.inf, 5.0]))
-    if not result.success:
-        raise measure.MeasurementError(f"ceiling fit failed: {result.message}")
-    return float(result.x[0]), float(result.x[1])
-
-
-def fit_clip(demand, current):
-    """Smoothing width of the clip from the current a side carries against the current demanded of it."""
-    demand = measure._array(demand, "demanded currents")
-    current = measure._array(current, "side currents")
-    if demand.size != current.size or demand.size < 8:
-        raise measure.MeasurementError("the clip fit needs eight or more points")
-    if demand.min() > 0.0:
-        raise measure.MeasurementError("the demand never crosses zero, so the clip is not reached")
-    scale = float(np.max(np.abs(demand)))
-
-    def error(p):
-        return (softplus(demand, p[0]) - current) / scale
-
-    result = optimize.least_squares(error, [0.05 * scale], bounds=([1e-3 * scale], [scale]))
-    if not result.success:
-        raise measure.MeasurementError(f"clip fit failed: {result.message}")
-    return float(result.x[0])
+    return tuple(_solved(lambda p: (p[0] * np.tanh(v_sd / p[1]) - current) / current.max(), [current.max(), 0.1],
+                         ([0.0, 1e-3], [np.inf, 5.0]), "ceiling"))
 
 
 def output_balance(vdd, v_cm, iq, rl, w_ceil, v_floor, w_floor):

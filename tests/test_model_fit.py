@@ -100,17 +100,6 @@ def test_ceiling_fit_recovers_current_and_width():
     assert found[1] == pytest.approx(0.11, rel=1e-3)
 
 
-def test_clip_fit_recovers_the_width():
-    demand = np.linspace(0.9e-3, -0.6e-3, 50)
-    assert model.fit_clip(demand, model.softplus(demand, 40e-6)) == pytest.approx(40e-6, rel=1e-3)
-
-
-def test_clip_fit_fails_when_the_demand_stays_positive():
-    demand = np.linspace(0.9e-3, 0.2e-3, 50)
-    with pytest.raises(MeasurementError):
-        model.fit_clip(demand, demand)
-
-
 def test_output_balance_and_load_resistance_hold_the_level():
     vdd, v_cm, iq = 1.8, 1.06, 0.86e-3
     w_ceil, v_floor, w_floor = 0.11, 0.3, 0.12
