@@ -3,26 +3,53 @@ islbleed datasheet
 
 islbleed downconverts a 2.44 GHz RF signal to a low IF in a double-balanced Gilbert cell whose
 transconductor current is mostly bled past the switching quad. You get at least 12 dB of voltage
-conversion gain into a 2 pF baseband filter input at every sign-off corner. The transconductor, bleed and
-quad are drawn, and every figure below comes from the extracted core (capacitance only) with the IF buffer
-and bias block as schematics, simulated in ngspice with the SKY130 models. The run is the
-``signoff run signoff/islbleed.toml`` of the clean-clone CI run recorded in the README. No figure here
-comes from the Verilog-A model, which is not built yet.
+conversion gain into a 2 pF baseband filter input at every sign-off corner, from 1.62 to 1.98 V and
+-40 to 85 C, at about 5.9 mA. The transconductor, bleed and quad are drawn in SKY130. A Verilog-A model
+of the mixer, with its parameters taken from block simulations at each corner, covers the records that
+are too long for transistor simulation.
+
+Every figure below says where it comes from:
+
+* **extracted**: ngspice with the SKY130 models, gm_stage, bleed and quad from their extracted layouts
+  (capacitance only), the IF buffer and bias block as schematics. These are from
+  ``signoff run signoff/islbleed.toml`` in the clean-clone CI run that the README names.
+* **model**: the Verilog-A model ``model/islbleed.va`` with parameters that the model bench fitted from
+  extracted block runs at the same corner, in the same CI run, or in ``make records`` where named.
+* **schematic**: a block testbench on the schematic, named where used.
+
+Pins
+----
+
+==========  =========  ===========================================================================
+Pin         Direction  Function
+==========  =========  ===========================================================================
+vdd, vss    supply     1.62 to 1.98 V. vss is also the substrate.
+rfp, rfn    input      RF, 2.40 to 2.48 GHz, from 50 ohm per side. AC-coupled inside.
+lop, lon    input      LO, 0.8 V peak-to-peak differential from 50 ohm per side. AC-coupled inside.
+ifp, ifn    output     IF, each into 2 pF, at 0.96 V common mode at tt (model bench, extracted).
+iref        input      50 uA at 27 C sourced into the pin, proportional to 1/R of res_high_po.
+==========  =========  ===========================================================================
 
 Operation
 ---------
 
-You feed RF through 50 ohm per side into rfp and rfn, and a 0.8 V peak-to-peak differential LO through
-50 ohm per side into lop and lon. Both are AC-coupled inside with the kit's MIM capacitors. A reference
-current of 50 uA at 27 C, proportional to 1/R of res_high_po, is sourced into iref. The IF outputs ifp
-and ifn each drive a 2 pF load. From a supply ramp the quad current settles within 1% in under 500 ns
-at every corner.
+Drive RF through 50 ohm per side into rfp and rfn, and the LO 5 MHz below or above the RF through 50 ohm
+per side into lop and lon. Source the reference current into iref from the radio's bias generator. The
+IF appears differentially on ifp and ifn. From a supply ramp the quad current settles within 1% in under
+500 ns at every corner (extracted, function testbench).
 
-The RF pins see about 0.26 pF a side (gm_stage block testbench, schematic). A capacitive divider (Cc against Ca and M1's own gate) passes
-about 0.57 of the pin voltage to the M1 gates, which lowers the drain voltage that M1 needs at the RF
-peak. The output common-mode loop compares the mean of outp and outn with a reference halfway between a
-0.3 V pedestal and VDD, and trims the bleed through vbp. The quad current is therefore set by MPL's
-current and RL's drop, I_q = I_p + (VDD - V_cm)/RL, in the core itself.
+The RF pins see about 0.29 pF and 0.18 mS a side at 2.445 GHz, and the LO pins about 0.28 pF
+(model bench, extracted, tt). A capacitive divider passes about 0.57 of the pin voltage to the M1 gates,
+which lowers the drain voltage that M1 needs at the RF peak. The bleed supplies about two thirds of M1's
+current, so the quad carries 0.7 to 1.0 mA a side and switches with a small overdrive. The output
+common-mode loop compares the mean of the quad outputs with a reference halfway between a 0.3 V pedestal
+and VDD, and trims the bleed through its gate line vbp. The quad current is therefore set by the load
+current source's current and RL's drop.
+
+The gain rises with the LO amplitude and is within 0.7 dB of its plateau from 0.8 V peak-to-peak
+differential up (model, ``make records`` at tt).
+
+.. image:: gain_vs_lo.png
 
 Blocks
 ------
@@ -33,20 +60,20 @@ Block       Devices                                                             
 gm_stage    nfet_01v8 W 120 L 0.15, Rs 33 ohm, Cc 0.62 pF, Ca 0.31 pF, Rg 3 kohm      2.4 mA a side
 bleed       pfet_01v8_lvt W 96 L 0.35 with 120 ohm of source resistance               1.6 mA a side
 quad        nfet_01v8_lvt W 64 L 0.3 (four), Cl 3.6 pF, Rb 5 kohm, RL 1.9 kohm,       0.8 mA a side
-            MPL pfet_01v8 W 960 L 2 with 67 ohm of source resistance
+            load current source MPL pfet_01v8 W 960 L 2 with 67 ohm of source
+            resistance
 if_buffer   native nfet_03v3_nvt W 480 L 0.6, sink nfet_01v8 W 400 L 1                0.25 mA a side
 bias        mirrors, M1 replica for vg, MPL replica for vbl, bleed replica for        about 0.4 mA
             vbp, quad-gate replica for vlo, common-mode amplifier and reference
 ==========  ========================================================================  ====================
 
-The currents are from the schematic's operating point at tt with the LO at rest (M1 from its Rs drop,
-the bleed from its source resistors); with the LO running the quad current is 0.86 mA a side. The bias
-block takes about 0.4 mA, above the 0.35 mA of its budget, because the vg and vbl replicas run at 112 and
-80 uA for start-up speed.
+The currents are from the schematic's operating point at tt with the LO at rest. With the LO running the
+quad current is 0.86 mA a side (extracted, tt). The bias block takes about 0.4 mA, above the 0.35 mA of
+its budget, because the vg and vbl replicas run at 112 and 80 uA for start-up speed.
 
-The drawn blocks are shown below (metal and devices in the kit's layer colours). The M1 pair is
-interdigitated with dummies, the bleed pair is drawn in two mirrored ABBA rows, the switches are one
-common-centroid row with both pairs cross-coupled, RL is interdigitated with dummy ends, and MPL is two
+The drawn blocks are shown below in the kit's layer colours. The M1 pair is interdigitated with dummies,
+the bleed pair is drawn in two mirrored ABBA rows, the switches are one common-centroid row with both
+pairs cross-coupled, RL is interdigitated with dummy ends, and the load current sources are two
 common-centroid rows with dummies.
 
 .. image:: layout_gm_stage.png
@@ -56,9 +83,9 @@ common-centroid rows with dummies.
 Performance
 -----------
 
-Extracted core, CI run. Gain and compression are referred to the differential voltage at the RF pins,
-with RF at 2.445 GHz and a 5 MHz IF. The headroom rows are the lowest values during the -12 dBm run
-of the compression testbench.
+All figures in this table are extracted. Gain and compression are referred to the differential voltage
+at the RF pins, with RF at 2.445 GHz and a 5 MHz IF. The headroom rows are the lowest values during the
+-12 dBm run of the compression testbench.
 
 ====================================== ======== ======== ======== ======== ========
 Figure                                 tt       ss_hot   ss_cold  ff_hot   Limit
@@ -83,25 +110,29 @@ Loop phase margin (deg)                66.9     69.5     68.9     66.6
 Loop crossover (MHz)                   10.7     7.6      9.6      11.5
 ====================================== ======== ======== ======== ======== ========
 
-The 1.62 V corners compress early because the gain there is above the plan's window: the gain spreads
-over the corners with RL's resistor corner and with the switching efficiency's temperature, and ff_hot
-must still hold 12 dB. At ss_cold the on switches keep only 54 mV at the trough of the swing and MPL
-110 mV at the crest. The design notes give the causes, three attempts and the bound.
+The supply current is 5.91 mA at tt (extracted, supply testbench). At ff_hot's process, temperature and
+passives with a 1.62 V supply the gain is 11.70 dB (extracted, gain testbench, a crossing run outside CI),
+below the 12 dB that the locked corners hold.
+
+The 1.62 V corners compress early because the gain there is above the plan's window. The gain spreads over
+the corners with RL's resistor corner and with the switching efficiency's temperature, and ff_hot must
+still hold 12 dB. At ss_cold the on switches keep only 54 mV at the trough of the swing and MPL 110 mV at
+the crest. The design notes give the causes, three attempts and the bound.
 
 .. image:: compression.png
 
 The IF response below is the transimpedance from a differential current at the quad source nodes to
-ifp - ifn into the 2 pF loads, with the quad held switched.
+ifp - ifn into the 2 pF loads, with the quad held switched (extracted).
 
 .. image:: if_response.png
 
 Mismatch
 --------
 
-Over 30 fixed-seed mismatch samples at tt, the IF offset with the LO running spans -19.0 to 18.3 mV at 3 sigma,
-the mean quad current of the two sides spreads by 1.03% (sigma over mean), and the split between the
-sides by 0.51% of I_q (sigma). The common-mode loop holds the mean, and the degenerated bleed and M1 pairs
-hold the split. The gain of 30 samples at ss_hot is 12.69 dB or more.
+Over 30 fixed-seed mismatch samples at tt (extracted), the IF offset with the LO running spans -19.0 to
+18.3 mV at 3 sigma, the mean quad current of the two sides spreads by 1.03% (sigma over mean), and the
+split between the sides by 0.51% of I_q (sigma). The common-mode loop holds the mean, and the degenerated
+bleed and M1 pairs hold the split. The gain of 30 samples at ss_hot is 12.69 dB or more.
 
 Noise
 -----
@@ -110,29 +141,118 @@ The input-referred noise at 100 kHz IF is an estimate from .noise with the quad 
 ngspice has no periodic noise analysis and its devices are silent in a transient. The transconductor and
 bleed terms are taken at 2.44 GHz and referred through the held path's own gain with both sidebands
 counted. The quad, load, MPL, buffer and bias terms are taken at 100 kHz and referred through the
-conversion gain that the noise testbench measures itself. The source's own noise is excluded.
+conversion gain that the noise testbench measures itself. The source's own noise is excluded. The total
+is 7.03 nV/rtHz at tt (extracted), against at most 10.
 
-==============  ====================
-Group           nV/rtHz at the input
-==============  ====================
-transconductor  4.75
-bleed           2.10
-quad            1.85
-loads           1.31
-MPL             3.82
-buffer          1.63
-bias            0.20
-total           7.03
-==============  ====================
+.. image:: noise.png
 
 The quad's switches are low-threshold devices. With the kit's standard nfet at the same size the quad
 term alone was 10.5 nV/rtHz (noise testbench at tt, schematic), because its flicker drives the low
-impedance at dp. The kit's
-res_high_po model has no flicker term, so the resistor figures are thermal only.
+impedance at dp. The kit's res_high_po model has no flicker term, so the resistor figures are thermal
+only.
+
+Model
+-----
+
+``model/islbleed.va`` describes the mixer by its equations. The pin voltage is divided by alpha onto the
+gates, and a transconductor ``gm*v3*tanh(v/v3)`` carries the third-order term g3 = -gm/(3*v3^2). Its
+current splits into two quad currents ``iq +- i/2``, each held above zero by a smooth clip and passed
+through a source-node pole whose time constant follows the root of its own current. The quad commutates
+them by ``tanh(k_lo*v_lo/v_x)`` into two outputs. Each output has rl beside the load current source and
+one output pole. The quad current stops smoothly at the floor, and the load source saturates at the
+ceiling. Followers of gain a_buf drive ifp and ifn. Its pins are those of the transistor mixer. Build it
+and instantiate it as below:
+
+::
+
+    make model          # openvaf model/islbleed.va -> build/model/islbleed.osdi
+
+    .control
+    pre_osdi build/model/islbleed.osdi
+    .endc
+    ndut rfp rfn lop lon ifp ifn iref vdd vss islbleed_card
+    .model islbleed_card islbleed_model alpha=0.568 gm=0.0112 ...
+
+The model bench (``benches/model.py``) fits every parameter at one corner and leaves the card as
+``islbleed_card.spice`` in its run folder. It fits from block runs of the core, never from the mixer's own
+gain:
+
+* the transconductor with the quad held switched at the running level of its source nodes, RF at five
+  levels from -30 to -8 dBm, read as the current at the gm_stage's drain ports (alpha, gm, g3, the RF pins);
+* the quad with the LO running and a test current at its source nodes at 2.46 GHz, less the share that the
+  gm_stage's drain ports take back (I_q, the switching efficiency, the LO at the pins and gates);
+* the held quad: .ac of the test current (output resistance, pole, follower gain), the output against the
+  gate voltage (v_x), and a DC transfer with the bleed gates held (floor and ceiling).
+
+The clip is rounded over I_q/20. Where the running quad commutates harder than its DC steering curve, v_x
+is narrowed to the running efficiency and the source-node pole is zero.
+
+These are the parameters at each corner (model bench, extracted block runs, CI run):
+
+=====================================  ========  ========  ========  ========
+Parameter                              tt        ss_hot    ss_cold   ff_hot
+=====================================  ========  ========  ========  ========
+alpha, divider ratio                   0.568     0.579     0.580     0.555
+gm, delivered at the drain ports (mS)  11.20     9.34      10.75     11.48
+g3, third-order term (mA/V^3)          -17.8     -17.0     -19.5     -15.9
+c_rf, RF pin capacitance (fF)          287       314       313       263
+g_rf, RF pin conductance (uS)          183       191       171       190
+iq, quad current a side (mA)           0.856     0.698     0.723     1.024
+i_clip, clip rounding (uA)             42.8      34.9      36.1      51.2
+tau, source-node pole at iq (ps)       5.8       20.6      17.7      0.0
+c_lo, LO pin capacitance (fF)          278       277       275       280
+g_lo, LO pin conductance (uS)          74        63        54        95
+k_lo, LO at the gates over the pins    0.936     0.943     0.944     0.928
+v_x, commutation width (mV)            161.6     173.2     136.5     143.2
+rl, load resistance (ohm)              1618      1914      1845      1334
+i_load, load current source (mA)       0.399     0.354     0.366     0.411
+c_out, output capacitance (fF)         1131      1185      1121      1172
+v_floor, floor level (V)               0.088     0.097     0.071     0.096
+w_floor, floor width (V)               0.200     0.196     0.175     0.233
+w_ceil, ceiling width (V)              0.110     0.113     0.094     0.125
+a_buf, follower gain                   0.840     0.827     0.843     0.837
+v_shift, follower level shift (V)      -0.072    -0.101    0.013     -0.148
+=====================================  ========  ========  ========  ========
+
+The model is held to the extracted transistors on two figures, in the same CI run:
+
+====================================== ======== ======== ======== ======== ========
+Figure                                 tt       ss_hot   ss_cold  ff_hot   Limit
+====================================== ======== ======== ======== ======== ========
+Conversion gain, model (dB)            13.96    13.31    14.95    12.47
+Model less transistors, gain (dB)      +0.35    +0.44    +0.44    +0.25    +-1
+Input P1dB, model (dBm)                -11.30   -13.03   -13.46   -9.17
+Model less transistors, P1dB (dB)      +0.56    +0.38    +0.33    +0.76    +-1
+====================================== ======== ======== ======== ======== ========
+
+The model is optimistic by 0.2 to 0.8 dB in compression, so read its linearity records with that margin.
+
+Records on the model
+--------------------
+
+``make records`` fits the model at tt with the model bench and runs ``benches/records.py`` on its card.
+The results are in ``doc/records/`` and below (model, tt, 1.8 V). Every record ran without failure.
+
+=================================================  ===================================================
+Record                                             Result
+=================================================  ===================================================
+Gain against LO, 0.4 to 1.6 V peak-to-peak         11.57, 13.24, 13.96, 14.30, 14.48, 14.58, 14.64 dB
+differential at the source (RF -40 dBm)            at 0.4, 0.6, 0.8, 1.0, 1.2, 1.4, 1.6 V
+Input P1dB against RF frequency, LO 5 MHz below    -11.31, -11.31, -11.31, -11.30, -11.30 dBm
+                                                   at 2.40, 2.42, 2.44, 2.46, 2.48 GHz
+IIP3, two tones at 2.445 and 2.446 GHz, LO         +3.00, +2.83, +2.21 dBm extrapolated from tones of
+2.44 GHz, IF 5 and 6 MHz                           -35, -30 and -25 dBm each
+=================================================  ===================================================
+
+The model has no element that varies across the band other than its pin admittances and its pole, so its
+P1dB is flat over frequency. The IIP3 lies about 14 dB above the P1dB because the compression is set by
+the output headroom and the clip rather than by the smooth third-order term. The model was checked
+against the transistors at 2.445 GHz only.
 
 Open items
 ----------
 
-The input compression point misses -12 dBm at ss_hot and ss_cold, and the Verilog-A model and its
-model_gain row are not built. These stand in ``signoff/pending`` with their reasons. The bias block
-takes about 0.05 mA more than its budget, and the supply current at tt is 5.91 mA against 6.
+The input compression point misses -12 dBm at ss_hot and ss_cold, and the gain misses 12 dB at ff_hot's
+process with a 1.62 V supply. Both stand in ``signoff/pending`` with their reasons, and both need the
+smaller gain spread named in the design notes. The bias block takes about 0.05 mA more than its budget,
+and the supply current at tt is 5.91 mA against 6.

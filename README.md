@@ -9,8 +9,13 @@ large without a large drop. An output common-mode loop sets the bleed, which hol
 the output level. A native NMOS source follower drives the 2 pF baseband filter input. Every current is
 mirrored from one reference that tracks the poly resistors.
 
+A Verilog-A model of the mixer (`model/islbleed.va`, compiled by OpenVAF) takes its parameters from block
+simulations of the extracted core at each corner and is held to the transistors on conversion gain and
+input compression. It runs the records that are too long for CI.
+
 Only `SIGNOFF PASS`, the last line of a `signoff run`, means signed off. This revision is not signed
-off: the models configuration ends in `SIGNOFF OPEN`, with the open items in `signoff/pending`.
+off: the models configuration ends in `SIGNOFF OPEN`, with the open items in `signoff/pending`, and the
+release run ends in `RELEASE_VERDICT`.
 
 ```
  rfp,rfn ──Cc──┬─ gm_stage ─ dp,dn ─┬─ quad ─ outp,outn ─┬─ if_buffer ─ ifp,ifn ── 2 pF each
@@ -23,8 +28,9 @@ off: the models configuration ends in `SIGNOFF OPEN`, with the open items in `si
 
 ## Results
 
-Every figure below is from `signoff run signoff/islbleed.toml` in the clean-clone CI run of this revision
-(`.ci/run`, wall time in the table under Setting up). gm_stage, bleed and quad are simulated from their
+Every figure below is from `signoff run signoff/islbleed.toml` in the clean-clone CI run of commit
+b8e2517 (`.ci/run`, wall time in the table under Setting up). Later commits change only documents and
+the layout of the model's fitting code. gm_stage, bleed and quad are simulated from their
 extracted layouts (capacitance only) and the IF buffer and bias block from their schematics. signoff's own
 table labels such mixed runs "on the schematic"; its netlists folder shows the three drawn blocks as
 extracted. Gain and compression are taken with RF at 2.445 GHz and a 2.44 GHz LO, giving a 5 MHz IF, and
@@ -41,21 +47,36 @@ are referred to the differential voltage at the RF pins.
 | input_noise_stretch, estimate (nV/√Hz) | ≤ 6 | 7.03 |  |  |  | missed (stretch) |
 | supply_current (mA) | ≤ 6 | 5.91 |  |  |  | met |
 | loop_stability, phase margin (deg) | ≥ 45 | 66.9 | 69.5 | 68.9 | 66.6 | met |
-| if_offset, 3σ span of 30 samples at tt (mV) | ±30 | -19.0 to 18.3 | | | | met |
-| model_gain (dB) | ±1 | | | | | no model yet, pending |
+| if_offset, 3σ span of 30 samples at tt (mV) | ±30 | -18.97 to 18.28 | | | | met |
+| model_gain, model less transistors (dB) | ±1 | +0.35 | +0.44 | +0.44 | +0.25 | met |
 | quad_current_mismatch, σ/mean of I_q over 30 samples | ≤ 0.02 | 0.0103 | | | | met |
 | quad_current_split, σ of (I_qp − I_qn)/I_q over 30 samples | ≤ 0.02 | 0.0051 | | | | met |
 | conversion_gain_mismatch, worst of 30 samples (dB) | ≥ 12 | | 12.69 | | | met |
+| conversion_gain_fast_low_supply, ff_hot at 1.62 V (dB) | ≥ 12 | | | | 11.70 | missed, pending |
+| model_p1db, model less transistors (dB) | ±1 | +0.56 | +0.38 | +0.33 | +0.76 | met |
 
 The corners are tt (1.8 V, 27 °C), ss_hot (1.62 V, 85 °C, res and cap high), ss_cold (1.62 V, −40 °C,
 res and cap high) and ff_hot (1.98 V, 85 °C, res and cap low). The noise figure is an estimate from
-.noise with the quad held switched, because ngspice has no periodic noise analysis. The last three rows
-are the project's own: the spread of the mean quad current and of the split between the sides over
-mismatch, and the gain of 30 mismatch samples at ss_hot.
+.noise with the quad held switched, because ngspice has no periodic noise analysis. The model rows
+compare the Verilog-A model, with parameters from the model bench's block runs at the same corner, with
+the extracted transistors. The last five rows are the project's own: the spread of the mean quad current
+and of the split between the sides over mismatch, the gain of 30 mismatch samples at ss_hot, the gain at
+ff_hot's process, temperature and passives with a 1.62 V supply, and the model's P1dB against the
+transistors', which must hold before the model's linearity records are published.
 
-The gain spreads by 2.3 dB over the four corners, against 1.0 dB in the plan, and sits above the
-12.0 to 12.8 dB window at the 1.62 V corners. That is why input_p1db is missed at ss_hot and ss_cold; the
-design notes give the causes, three recorded attempts and the headroom bound.
+## Still pending
+
+`signoff/pending` lists two rows, and CI prints it:
+
+- **input_p1db at ss_hot and ss_cold.** The gain spreads by 2.3 dB over the four corners, against
+  1.0 dB in the plan, and sits above the 12.0 to 12.8 dB window at the 1.62 V corners. At that gain the
+  1.62 V stack (M1's floor, the switches' margin, two output swings and the load source's saturation)
+  is short. The design notes give the causes, three recorded attempts and the headroom bound.
+- **conversion_gain_fast_low_supply.** At ff_hot's process, temperature and passives with a 1.62 V
+  supply the gain is 11.70 dB. This crossing was found by running each block's shortest testbench at
+  crossings outside CI (design notes, crossed corners). Lifting the gain there lifts every corner and
+  deepens the compression miss, so both rows wait for a smaller gain spread (a constant-gm bias for M1 is
+  the candidate).
 
 Each drawn block also passes its own configuration (`signoff/gm_stage.toml`, `signoff/bleed.toml`,
 `signoff/quad.toml`) with zero DRC errors in KLayout's and Magic's rules, an LVS match, and one row on
@@ -69,7 +90,13 @@ the extracted block alone at tt, ss_hot and ff_hot:
 
 The quad's configuration also plants a layout slip, one switch's drains strapped to the wrong output
 (`tests/faults/quad_drain_swap.patch`), which its LVS catches. The models configuration plants a
-reference diode drawn at a tenth of its width, which the supply testbench catches.
+reference diode drawn at a tenth of its width, which the supply testbench catches, and a top-level slip
+that wires the core's negative LO input to the positive LO pin (`tests/faults/lo_phase_swap.patch`). The
+model's block runs simulate the core and cannot see that slip, so model_gain catches it.
+
+## Release run
+
+RELEASE_SECTION
 
 ![Gain against input level](doc/compression.png)
 
@@ -79,8 +106,8 @@ reference diode drawn at a tenth of its width, which the supply testbench catche
 
 ## Setting up
 
-You need the machine's `signoff` sign-off tool, ngspice, Magic and the SKY130 PDK under `$PDK_ROOT`, and
-Python 3 with `venv`. The Makefile makes a virtual environment with numpy, scipy, matplotlib and pytest.
+You need the machine's `signoff` sign-off tool, ngspice, Magic, OpenVAF and the SKY130 PDK under
+`$PDK_ROOT`, and Python 3 with `venv`. The Makefile makes a virtual environment with numpy, scipy, matplotlib and pytest.
 
 Run the main job, the whole mixer from a supply ramp at the typical corner:
 
@@ -91,10 +118,13 @@ Pass the tests, the whole sign-off run and the pending list, as CI does:
     make check
 
 `make layout` builds the GDS of the drawn blocks (gm_stage, bleed and quad) from their Magic scripts in
-`layout/`, into `build/gds/`. While you design, `make blocks` runs the one-corner testbenches of the IF
+`layout/`, into `build/gds/`, and `make model` compiles the Verilog-A model with OpenVAF into
+`build/model/`. `make records` fits the model at tt with the model bench, then runs gain against LO
+amplitude, P1dB against RF frequency and IIP3 on it, and copies the results to `doc/records/`. The
+datasheet gives them. While you design, `make blocks` runs the one-corner testbenches of the IF
 buffer, gm_stage and quad at tt, and `signoff sim signoff/islbleed.toml BENCH --corner tt` runs one
 sign-off testbench at one corner. `python doc/plots.py` and `$PYTHON_EXE doc/layout_pictures.py` (which needs the klayout module) remake the
-curves and layout pictures from a finished run.
+curves and layout pictures from a finished run and the committed records.
 
 `make check` is the project's test command, and `.ci/run` calls it on a clean clone. It runs the tests,
 builds the layouts, and runs `signoff run` whole on every configuration in `signoff/`. The CI wall times
@@ -105,7 +135,8 @@ makes each transient about eight times as costly as on the schematic.
 |---|---|
 | first cut, schematic, 8 cores | 163 s, of which the sign-off run is about 100 s |
 | revision 2, extracted core, 8 cores, transients at a 10 ps maximum step | 2187 s, over the 30 minutes that CI aims at |
-| revision 2, extracted core, 8 cores, transients at a 20 ps maximum step (the results above) | 1238 s |
+| revision 2, extracted core, 8 cores, transients at a 20 ps maximum step | 1238 s |
+| with the model and model compression benches, the LO fault and the fast low-supply row (the results above) | 1868 s, 68 s over the 30 minutes that CI aims at |
 
 ## Pins
 
@@ -123,8 +154,9 @@ makes each transient about eight times as costly as on the schematic.
 |---|---|
 | `cells/` | one block a file (`gm_stage`, `bleed`, `quad`, `if_buffer`, `bias`) and the top level `islbleed.spice` |
 | `layout/` | Magic scripts of the drawn blocks, which place the kit's device generators and wire them |
-| `benches/` | ngspice testbenches, their post-scripts in `benches/post/`, the noise and loop command benches, block testbenches in `benches/blocks/` and the drawn blocks' own testbenches in `benches/layout/` |
-| `islbleed/` | measurement code used by the post-scripts |
+| `model/` | the Verilog-A model |
+| `benches/` | ngspice testbenches, their post-scripts in `benches/post/`, the noise, loop, model and model compression command benches, the model records, block testbenches in `benches/blocks/` and the drawn blocks' own testbenches in `benches/layout/` |
+| `islbleed/` | measurement code used by the post-scripts and command benches, and the model's fits and block runs |
 | `signoff/` | the models configuration of the whole mixer, one analog configuration for each drawn block, the locked limits and the pending list |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | datasheet, design review, design notes, and the generators of the curves and layout pictures |
+| `doc/` | datasheet, design review, design notes, the model records in `doc/records/`, and the generators of the curves and layout pictures |
