@@ -3,8 +3,9 @@ islbleed datasheet
 
 islbleed downconverts a 2.44 GHz RF signal to a low IF in a double-balanced Gilbert cell whose
 transconductor current is mostly bled past the switching quad. You get at least 12 dB of voltage
-conversion gain into a 2 pF baseband filter input at every sign-off corner, from 1.62 to 1.98 V and
--40 to 85 C, at about 5.9 mA. The transconductor, bleed and quad are drawn in SKY130. A Verilog-A model
+conversion gain into a 2 pF baseband filter input at the four sign-off corners, which span 1.62 to
+1.98 V and -40 to 85 C, and the mixer draws 5.9 mA at tt. The fast, hot, low-resistor corner with a
+1.62 V supply falls short (see Open items). The transconductor, bleed and quad are drawn in SKY130. A Verilog-A model
 of the mixer, with its parameters taken from block simulations at each corner, covers the records that
 are too long for transistor simulation.
 
