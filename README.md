@@ -15,7 +15,7 @@ input compression. It runs the records that are too long for CI.
 
 Only `SIGNOFF PASS`, the last line of a `signoff run`, means signed off. This revision is not signed
 off: the models configuration ends in `SIGNOFF OPEN`, with the open items in `signoff/pending`, and the
-release run ends in `RELEASE_VERDICT`.
+release run ends in `SIGNOFF FAIL`.
 
 ```
  rfp,rfn ──Cc──┬─ gm_stage ─ dp,dn ─┬─ quad ─ outp,outn ─┬─ if_buffer ─ ifp,ifn ── 2 pF each
@@ -96,7 +96,17 @@ model's block runs simulate the core and cannot see that slip, so model_gain cat
 
 ## Release run
 
-RELEASE_SECTION
+`signoff run CONFIG --release` applies the release bars, under which an open item fails. It was run on
+each configuration of commit b8e2517 in the clean clone of the CI run above, in 1858 s on 8 cores:
+
+| Configuration | Verdict | What failed |
+|---|---|---|
+| `signoff/islbleed.toml` | `SIGNOFF FAIL` (exit 1) | spec: input_p1db (ss_hot, ss_cold) and conversion_gain_fast_low_supply, the two pending rows; faults 2 of 2 passed |
+| `signoff/gm_stage.toml` | `SIGNOFF PASS` | nothing |
+| `signoff/bleed.toml` | `SIGNOFF PASS` | nothing |
+| `signoff/quad.toml` | `SIGNOFF PASS` | nothing |
+
+No release can be cut while those two rows stand, because neither is marked out of reach.
 
 ![Gain against input level](doc/compression.png)
 
