@@ -5,9 +5,9 @@ islbleed downconverts a 2.44 GHz RF signal to a low IF in a double-balanced Gilb
 transconductor current is mostly bled past the switching quad. You get at least 12 dB of voltage
 conversion gain into a 2 pF baseband filter input at the four sign-off corners, which span 1.62 to
 1.98 V and -40 to 85 C, and the mixer draws 5.9 mA at tt. The fast, hot, low-resistor corner with a
-1.62 V supply falls short (see Open items). The transconductor, bleed and quad are drawn in SKY130. A Verilog-A model
-of the mixer, with its parameters taken from block simulations at each corner, covers the records that
-are too long for transistor simulation.
+1.62 V supply falls short (see Open items). The transconductor, bleed and quad are drawn in SKY130. A
+Verilog-A model of the mixer, with its parameters taken from block simulations at each corner, covers
+the records that are too long for transistor simulation.
 
 Every figure below says where it comes from:
 
@@ -47,8 +47,8 @@ common-mode loop compares the mean of the quad outputs with a reference halfway 
 and VDD, and trims the bleed through its gate line vbp. The quad current is therefore set by the load
 current source's current and RL's drop.
 
-The gain rises with the LO amplitude and is within 0.7 dB of its plateau from 0.8 V peak-to-peak
-differential up (model, ``make records`` at tt).
+The gain rises with the LO amplitude, and from 0.8 V peak-to-peak differential up it is within 0.7 dB of
+its value at 1.6 V (model, ``make records`` at tt).
 
 .. image:: gain_vs_lo.png
 
