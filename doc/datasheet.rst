@@ -112,8 +112,8 @@ Loop crossover (MHz)                   10.7     7.6      9.6      11.5
 ====================================== ======== ======== ======== ======== ========
 
 The supply current is 5.91 mA at tt (extracted, supply testbench). At ff_hot's process, temperature and
-passives with a 1.62 V supply the gain is 11.70 dB (extracted, gain testbench, a crossing run outside CI),
-below the 12 dB that the locked corners hold.
+passives with a 1.62 V supply the gain is 11.70 dB (extracted, gain testbench, the project row
+conversion_gain_fast_low_supply), below 12 dB.
 
 The 1.62 V corners compress early because the gain there is above the plan's window. The gain spreads over
 the corners with RL's resistor corner and with the switching efficiency's temperature, and ff_hot must
