@@ -221,7 +221,8 @@ gm_stage's drain port, which takes back 17 to 20% of it through its drain capaci
 through Cgd to a gate that the divider holds. M1's own current does not flow back into M1, so the
 quad's efficiency read that way is about 1.1 dB low. In one run with M1 driven through its gate and the
 LO running, the output per ampere at the drain ports was 916 V/A at tt, against 761 V/A for the ideal
-test current. In split 2 the quad's input is the test current plus the current that the ports carry,
+test current (extracted, a copy of the model bench's quad deck with the drain-port probes added, run
+once outside the project). In split 2 the quad's input is the test current plus the current that the ports carry,
 and Gm is what the ports deliver into the held quad. Split 3 lowers Gm by 2% (11.43 to 11.20 mS at tt),
 because the held gates had dp 62 mV above its running mean. At ff_hot the running quad's efficiency (0.92)
 then exceeded what a tanh fitted to the DC steering curve gives at the gates' LO amplitude, so no
@@ -253,7 +254,7 @@ transistors, because the pole's time constant grows at each side's trough and ta
 The pole now follows the root of the current, as a switch pair's conductance does in strong inversion.
 
 The first compression comparison interpolated between -40 and -14 dBm, a gap that misplaced the model's
-1 dB point by about 0.9 dB at ss_cold. The model compression bench now runs the p1db bench's own levels
+1 dB point by about 0.9 dB at ss_cold (model on a finer grid of levels, run by the review below). The model compression bench now runs the p1db bench's own levels
 and fails when the 1 dB point lies between levels more than 3 dB apart. Its figures are in the README.
 
 model_gain compares the model with the top level. Every block run simulates the core with its bias

@@ -203,7 +203,11 @@ def pin_admittance(data, source, pin, frequency, t_start, cycles):
     if voltage == 0.0:
         raise measure.MeasurementError(f"no tone at {pin}")
     admittance = current / voltage
-    return max(admittance.real, 0.0), max(admittance.imag / (2.0 * math.pi * frequency), 0.0)
+    capacitance = admittance.imag / (2.0 * math.pi * frequency)
+    if admittance.real < 0.0 or capacitance < 0.0:
+        raise measure.MeasurementError(f"{pin} reads {admittance.real:.3g} S and {capacitance:.3g} F, "
+                                       "which a passive pin cannot have")
+    return admittance.real, capacitance
 
 
 class Runs:
