@@ -31,7 +31,8 @@ release run ends in `SIGNOFF FAIL`.
 Every figure below is from `signoff run signoff/islbleed.toml` in the clean-clone CI run of commit
 b8e2517 (`.ci/run`, wall time in the table under Setting up). A second clean-clone CI run, of commit
 42a673d, whose changes are documents and a restructuring of the model's fitting code, gave the same
-table and model figures. Later commits change only documents and the wording of the pending list. gm_stage, bleed and quad are simulated from their
+table and model figures, and so did a third, of commit f0942a5, which adds a check on the pin
+admittances that the model bench reads. Later commits change only documents. gm_stage, bleed and quad are simulated from their
 extracted layouts (capacitance only) and the IF buffer and bias block from their schematics. signoff's own
 table labels such mixed runs "on the schematic"; its netlists folder shows the three drawn blocks as
 extracted. Gain and compression are taken with RF at 2.445 GHz and a 2.44 GHz LO, giving a 5 MHz IF, and
@@ -149,6 +150,7 @@ makes each transient about eight times as costly as on the schematic.
 | revision 2, extracted core, 8 cores, transients at a 20 ps maximum step | 1238 s |
 | with the model and model compression benches, the LO fault and the fast low-supply row (the results above, b8e2517) | 1868 s, 68 s over the 30 minutes that CI aims at |
 | the same content, 42a673d | 2329 s, of which the models configuration's spec group took 1954 s against 1604 s in the run above |
+| the same figures, f0942a5 | 2471 s, of which the models configuration's spec group took 2087 s |
 
 ## Pins
 
