@@ -22,7 +22,7 @@ xmnv vcp iref vss vss sky130_fd_pr__nfet_01v8 w=43 l=1 nf=2 ad=6.235 as=12.47 pd
 xmpgd vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0.03625 nrs=0.03625
 xmpgv vg vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06 nrd=0.01208 nrs=0.01208   $ 75 uA
 xrvd vg vrd vss sky130_fd_pr__res_high_po_0p69 l=11.75   $ 6.1 kohm
-xm1r vrd vg vrs vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725   $ one M1 finger
+xm1r vrd vg vrs vss sky130_fd_pr__nfet_01v8 w=4.35 l=0.18 nf=1 ad=1.262 as=1.262 pd=9.28 ps=9.28 nrd=0.06667 nrs=0.06667   $ one M1 finger
 xrr1 vrs vr1 vss sky130_fd_pr__res_high_po_5p73 l=1.626   $ six Rs units in series, 30x the core's five in parallel
 xrr2 vr1 vr2 vss sky130_fd_pr__res_high_po_5p73 l=1.626
 xrr3 vr2 vr3 vss sky130_fd_pr__res_high_po_5p73 l=1.626
@@ -34,15 +34,15 @@ xrr6 vr5 vss vss sky130_fd_pr__res_high_po_5p73 l=1.626
 * Eight MPL fingers on one degeneration unit carry 1/6 of MPL's current. The MPL gates hold about 30 pF,
 * so the line runs at 80 uA to charge them within the start-up window.
 xmnl vbl iref vss vss sky130_fd_pr__nfet_01v8 w=128 l=1 nf=4 ad=18.56 as=27.84 pd=129.16 ps=193.74 nrd=0.002266 nrs=0.002266   $ 80 uA
-xmplr vbl vbl lr vdd sky130_fd_pr__pfet_01v8 w=160 l=2 nf=8 ad=23.2 as=29 pd=165.8 ps=207.25 nrd=0.001813 nrs=0.001813
+xmplr vbl vbl lr vdd sky130_fd_pr__pfet_01v8 w=120 l=1 nf=8 ad=17.4 as=21.75 pd=122.3 ps=152.9 nrd=0.002417 nrs=0.002417
 xrlr vdd lr vss sky130_fd_pr__res_high_po_2p85 l=2.44   $ one MPL source unit
 
 * quad gate level
 * The replica runs at the quad's current density on a poly drop of 0.34 V. The running LO lifts the mean
 * source node by about 40 mV over this, which puts the mean dp near 0.39 V.
 xmpv vlo pfeed vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145   $ 45 uA
-xm3l vlo vlo vx vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.3 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625   $ two quad fingers
-xrx vx vss vss sky130_fd_pr__res_high_po_0p69 l=15.2   $ 7.6 kohm
+xm3l vlo vlo vx vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.3 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 nrd=0.02417 nrs=0.02417   $ two quad fingers
+xrx vx vss vss sky130_fd_pr__res_high_po_0p69 l=13.4   $ 6.7 kohm
 
 * output common-mode sense
 * Each sense resistor is bypassed so that the amplifier's input capacitance makes no pole in the loop.
@@ -55,7 +55,7 @@ xcsn sense outn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * The reference sits halfway between VDD and a 0.35 V pedestal (M1's floor with M3's margin, less MPL's
 * saturation), so the output swing stays centred as the supply moves. The pedestal is a poly drop of a 1/R current.
 xmpr ped pfeed vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058   $ 11.25 uA
-xrped ped vss vss sky130_fd_pr__res_high_po_0p69 l=35   $ 17 kohm
+xrped ped vss vss sky130_fd_pr__res_high_po_0p69 l=45.3   $ 22 kohm
 xrrt vdd ref vss sky130_fd_pr__res_high_po_0p35 l=106.63   $ 100 kohm
 xrrb ref ped vss sky130_fd_pr__res_high_po_0p35 l=106.63
 

@@ -17,10 +17,10 @@ xrbn vlon gln vss sky130_fd_pr__res_high_po_0p69 l=16.4
 * The lvt card's flicker is far below the standard device's, which takes the quad's noise term at 100 kHz
 * from 10.5 to 1.8 nV/rtHz.
 * Source strips are shared inside and drain strips sit outside, because every fF at dp costs switching efficiency.
-xm3a outp glp dp vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.3 nf=16 ad=10.44 as=9.28 pd=77.22 ps=68.64 nrd=0.004531 nrs=0.004531   $ L 0.3: its output resistance gains 0.1 in switching efficiency over L 0.15
-xm3b outn gln dp vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.3 nf=16 ad=10.44 as=9.28 pd=77.22 ps=68.64 nrd=0.004531 nrs=0.004531
-xm3c outp gln dn vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.3 nf=16 ad=10.44 as=9.28 pd=77.22 ps=68.64 nrd=0.004531 nrs=0.004531
-xm3d outn glp dn vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.3 nf=16 ad=10.44 as=9.28 pd=77.22 ps=68.64 nrd=0.004531 nrs=0.004531
+xm3a outp glp dp vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.3 nf=16 ad=15.66 as=13.92 pd=113.22 ps=100.64 nrd=0.003021 nrs=0.003021   $ L 0.3: its output resistance gains 0.1 in switching efficiency over L 0.15
+xm3b outn gln dp vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.3 nf=16 ad=15.66 as=13.92 pd=113.22 ps=100.64 nrd=0.003021 nrs=0.003021
+xm3c outp gln dn vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.3 nf=16 ad=15.66 as=13.92 pd=113.22 ps=100.64 nrd=0.003021 nrs=0.003021
+xm3d outn glp dn vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.3 nf=16 ad=15.66 as=13.92 pd=113.22 ps=100.64 nrd=0.003021 nrs=0.003021
 
 * loads, 2.85 um wide for matching
 xrlp vdd outp vss sky130_fd_pr__res_high_po_2p85 l=15.8   $ 1.92 kohm, 0.75 V drop at 0.39 mA
@@ -45,7 +45,7 @@ xrdn6 vdd loadsn vss sky130_fd_pr__res_high_po_2p85 l=2.44
 * so no separate load capacitor is drawn.
 * Both are sized for noise and headroom together: at gm/I near 11 the thermal term sets the noise and Vdsat stays
 * near 0.14 V, while L 2 keeps flicker at 100 kHz under the thermal floor.
-xmplp outp vbl loadsp vdd sky130_fd_pr__pfet_01v8 w=960 l=2 nf=48 ad=139.2 as=145 pd=973.9 ps=1014.5 nrd=0.000302 nrs=0.000302   $ 20 um fingers as in the vbl replica
-xmpln outn vbl loadsn vdd sky130_fd_pr__pfet_01v8 w=960 l=2 nf=48 ad=139.2 as=145 pd=973.9 ps=1014.5 nrd=0.000302 nrs=0.000302
+xmplp outp vbl loadsp vdd sky130_fd_pr__pfet_01v8 w=720 l=1 nf=48 ad=104.4 as=108.75 pd=733.9 ps=764.5 nrd=0.000403 nrs=0.000403   $ 20 um fingers as in the vbl replica
+xmpln outn vbl loadsn vdd sky130_fd_pr__pfet_01v8 w=720 l=1 nf=48 ad=104.4 as=108.75 pd=733.9 ps=764.5 nrd=0.000403 nrs=0.000403
 
 .ends quad
