@@ -38,8 +38,9 @@ xmplr vbl vbl lr vdd sky130_fd_pr__pfet_01v8 w=120 l=1 nf=8 ad=17.4 as=21.75 pd=
 xrlr vdd lr vss sky130_fd_pr__res_high_po_2p85 l=2.44   $ one MPL source unit
 
 * quad gate level
-* The replica runs at the quad's current density on a poly drop of 0.34 V. The running LO lifts the mean
-* source node by about 40 mV over this, which puts the mean dp near 0.39 V.
+* The replica runs at the quad's current density on a poly drop of 0.30 V. The running LO lifts the mean
+* source node by about 60 mV over this, which puts the mean dp near 0.36 V and leaves the on switch
+* its margin at the trough of the output swing at 1.62 V.
 xmpv vlo pfeed vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145   $ 45 uA
 xm3l vlo vlo vx vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.3 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 nrd=0.02417 nrs=0.02417   $ two quad fingers
 xrx vx vss vss sky130_fd_pr__res_high_po_0p69 l=13.4   $ 6.7 kohm
@@ -52,7 +53,7 @@ xcsp sense outp sky130_fd_pr__cap_mim_m3_1 w=7 l=7   $ 0.1 pF, bottom plate on t
 xcsn sense outn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * common-mode reference
-* The reference sits halfway between VDD and a 0.35 V pedestal (M1's floor with M3's margin, less MPL's
+* The reference sits halfway between VDD and a 0.39 V pedestal (M1's floor with M3's margin, less MPL's
 * saturation), so the output swing stays centred as the supply moves. The pedestal is a poly drop of a 1/R current.
 xmpr ped pfeed vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058   $ 11.25 uA
 xrped ped vss vss sky130_fd_pr__res_high_po_0p69 l=45.3   $ 22 kohm

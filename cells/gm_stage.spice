@@ -2,10 +2,10 @@
 .subckt gm_stage rfp rfn vg dp dn vss
 
 * input divider, top plates on the gates
-* Ca is about two thirds of the gate shunt so that the ratio (0.57) moves little with M1's bias and corner.
+* Ca is about three fifths of the gate shunt so that the ratio (0.58) moves little with M1's bias and corner.
 xccp gp rfp sky130_fd_pr__cap_mim_m3_1 w=17.4 l=17.4   $ 0.62 pF, the pins see 0.26 pF
 xccn gn rfn sky130_fd_pr__cap_mim_m3_1 w=17.4 l=17.4
-xcap gp vss sky130_fd_pr__cap_mim_m3_1 w=11.4 l=11.4   $ 0.31 pF against M1's 0.15 pF
+xcap gp vss sky130_fd_pr__cap_mim_m3_1 w=11.4 l=11.4   $ 0.27 pF against M1's 0.2 pF
 xcan gn vss sky130_fd_pr__cap_mim_m3_1 w=11.4 l=11.4
 
 * gate bias from vg
@@ -13,7 +13,8 @@ xrgp vg gp vss sky130_fd_pr__res_high_po_0p69 l=5.25   $ 3 kohm, 9 ns gate settl
 xrgn vg gn vss sky130_fd_pr__res_high_po_0p69 l=5.25
 
 * transconductors, 2.25 mA a side
-xm1p dp gp sp vss sky130_fd_pr__nfet_01v8 w=130.5 l=0.18 nf=30 ad=18.92 as=20.18 pd=139.2 ps=148.48 nrd=0.002222 nrs=0.002222   $ 11.3 mS with Rs; wider only loads dp and the pins
+* L 0.18 takes about a fifth off the drain conductance that L 0.15 puts on dp, and the fast corners gain most.
+xm1p dp gp sp vss sky130_fd_pr__nfet_01v8 w=130.5 l=0.18 nf=30 ad=18.92 as=20.18 pd=139.2 ps=148.48 nrd=0.002222 nrs=0.002222   $ 11.4 mS with Rs; wider only loads dp and the pins
 xm1n dn gn sn vss sky130_fd_pr__nfet_01v8 w=130.5 l=0.18 nf=30 ad=18.92 as=20.18 pd=139.2 ps=148.48 nrd=0.002222 nrs=0.002222
 
 * degeneration, five 165 ohm units a side
