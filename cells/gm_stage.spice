@@ -14,7 +14,7 @@ xrgn vg gn vss sky130_fd_pr__res_high_po_0p69 l=5.25
 
 * transconductors, 2.25 mA a side
 * L 0.18 takes about a fifth off the drain conductance that L 0.15 puts on dp, and the fast corners gain most.
-xm1p dp gp sp vss sky130_fd_pr__nfet_01v8 w=130.5 l=0.18 nf=30 ad=18.92 as=20.18 pd=139.2 ps=148.48 nrd=0.002222 nrs=0.002222   $ 11.4 mS with Rs; wider only loads dp and the pins
+xm1p dp gp sp vss sky130_fd_pr__nfet_01v8 w=130.5 l=0.18 nf=30 ad=18.92 as=20.18 pd=139.2 ps=148.48 nrd=0.002222 nrs=0.002222   $ 11.5 mS with Rs; wider only loads dp and the pins
 xm1n dn gn sn vss sky130_fd_pr__nfet_01v8 w=130.5 l=0.18 nf=30 ad=18.92 as=20.18 pd=139.2 ps=148.48 nrd=0.002222 nrs=0.002222
 
 * degeneration, five 165 ohm units a side
