@@ -23,7 +23,7 @@ proc cut {via x y width height} {
 }
 
 draw gm_stage {
-    # M1 row: six-finger units of 4 um fingers, A on the p side, B on the n side
+    # M1 row: six-finger units of 4.35 um fingers at L 0.18, A on the p side, B on the n side
     set pitch 3.6
     set pattern {a b b a a b b a a b}
     set dummy_offset 2.64
@@ -45,15 +45,15 @@ draw gm_stage {
     set index 0
     foreach side $pattern {
         set x [expr {$index * $pitch - $row_half}]
-        place m1_$index sky130_fd_pr__nfet_01v8 $x 0 w 4 l 0.15 nf 6 guard 0 full_metal 1 topc 1 botc 0 viasrc -50 viadrn +50
+        place m1_$index sky130_fd_pr__nfet_01v8 $x 0 w 4.35 l 0.18 nf 6 guard 0 full_metal 1 topc 1 botc 0 viasrc -50 viadrn +50
 
         # join the gate contacts, which alternate top and bottom per finger
-        rect poly [expr {$x - 1.365}] 2.09 [expr {$x + 1.365}] 2.44
-        rect metal1 [expr {$x - 0.865}] 2.16 [expr {$x + 1.345}] 2.39
-        rect metal1 [expr {$x - 1.345}] -2.39 [expr {$x + 0.865}] -2.16
+        rect poly [expr {$x - 1.365}] 2.265 [expr {$x + 1.365}] 2.615
+        rect metal1 [expr {$x - 0.865}] 2.335 [expr {$x + 1.345}] 2.565
+        rect metal1 [expr {$x - 1.345}] -2.565 [expr {$x + 0.865}] -2.335
 
         # run the gate up to its track
-        rect metal1 [expr {$x + 0.11}] 2.16 [expr {$x + 0.37}] [expr {$gate_track($side) + 0.16}]
+        rect metal1 [expr {$x + 0.11}] 2.335 [expr {$x + 0.37}] [expr {$gate_track($side) + 0.16}]
         drop [expr {$x + 0.24}] $gate_track($side)
 
         # drop sources and drains onto their tracks
@@ -81,8 +81,8 @@ draw gm_stage {
     # place the end dummies and tie them to the rail below
     foreach direction {-1 1} {
         set x [expr {$direction * ($row_half + $dummy_offset)}]
-        place dummy_$direction sky130_fd_pr__nfet_01v8 $x 0 w 4 l 0.15 nf 2 guard 0 full_metal 1 topc 1 botc 0
-        rect metal1 [expr {$x - 0.595}] [expr {$rail_row - 0.25}] [expr {$x + 0.595}] 2.39
+        place dummy_$direction sky130_fd_pr__nfet_01v8 $x 0 w 4.35 l 0.18 nf 2 guard 0 full_metal 1 topc 1 botc 0
+        rect metal1 [expr {$x - 0.595}] [expr {$rail_row - 0.25}] [expr {$x + 0.595}] 2.565
     }
 
     # taper the drain tracks with the current that they carry toward their pins
