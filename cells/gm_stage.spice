@@ -5,8 +5,8 @@
 * Ca is about two thirds of the gate shunt so that the ratio (0.57) moves little with M1's bias and corner.
 xccp gp rfp sky130_fd_pr__cap_mim_m3_1 w=17.4 l=17.4   $ 0.62 pF, the pins see 0.26 pF
 xccn gn rfn sky130_fd_pr__cap_mim_m3_1 w=17.4 l=17.4
-xcap gp vss sky130_fd_pr__cap_mim_m3_1 w=11.4 l=11.4   $ 0.31 pF against M1's 0.15 pF
-xcan gn vss sky130_fd_pr__cap_mim_m3_1 w=11.4 l=11.4
+xcap gp vss sky130_fd_pr__cap_mim_m3_1 w=11.8 l=11.8   $ 0.31 pF against M1's 0.15 pF
+xcan gn vss sky130_fd_pr__cap_mim_m3_1 w=11.8 l=11.8
 
 * gate bias from vg
 xrgp vg gp vss sky130_fd_pr__res_high_po_0p69 l=5.25   $ 3 kohm, 9 ns gate settling with the vg replica

@@ -109,7 +109,7 @@ draw gm_stage {
     rect metal2 -13.1 [expr {$gate_track(b) - 0.16}] 23.6 [expr {$gate_track(b) + 0.16}]
 
     # tap the substrate below the row
-    taprow -36.8 36.8 $rail_row
+    taprow -37.2 37.2 $rail_row
 
     # Rs row: ten 5.73 um units with their sp and sn tracks over the upper terminals
     set resistor_pitch 6.6
@@ -133,13 +133,13 @@ draw gm_stage {
 
     # place the divider capacitors, with the rf strips facing the centre and the vss strips the outer edges
     set coupling_x 12.63
-    set shunt_x 30.13
+    set shunt_x 30.33
     set coupling_y 14.5
-    set shunt_y 11.5
+    set shunt_y 11.7
     place ccp sky130_fd_pr__cap_mim_m3_1 -$coupling_x $coupling_y w 17.4 l 17.4
     place ccn sky130_fd_pr__cap_mim_m3_1 $coupling_x $coupling_y w 17.4 l 17.4
-    place cap sky130_fd_pr__cap_mim_m3_1 -$shunt_x $shunt_y w 11.4 l 11.4
-    place can sky130_fd_pr__cap_mim_m3_1 $shunt_x $shunt_y w 11.4 l 11.4
+    place cap sky130_fd_pr__cap_mim_m3_1 -$shunt_x $shunt_y w 11.8 l 11.8
+    place can sky130_fd_pr__cap_mim_m3_1 $shunt_x $shunt_y w 11.8 l 11.8
     foreach name {ccn cap} {
         select cell $name
         sideways
@@ -162,9 +162,9 @@ draw gm_stage {
 
     # tie the shunt bottom plates to the row rail
     foreach direction {-1 1} {
-        set inner [expr {$direction * 35.76}]
-        set outer [expr {$direction * 36.76}]
-        set x [expr {$direction * 36.26}]
+        set inner [expr {$direction * 36.16}]
+        set outer [expr {$direction * 37.16}]
+        set x [expr {$direction * 36.66}]
         span metal3 $inner [expr {$rail_row + 0.4}] $outer 6.0
         span metal2 $inner [expr {$rail_row - 0.35}] $outer [expr {$rail_row + 1.2}]
         cut via1 $x $rail_row 0.7 0.4
