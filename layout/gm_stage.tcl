@@ -23,7 +23,7 @@ proc cut {via x y width height} {
 }
 
 draw gm_stage {
-    # M1 row: six-finger units of 4 um fingers, A on the p side, B on the n side
+    # M1 row: six-finger units of 4.35 um fingers at L 0.18, A on the p side, B on the n side
     set pitch 3.6
     set pattern {a b b a a b b a a b}
     set dummy_offset 2.64
@@ -45,15 +45,15 @@ draw gm_stage {
     set index 0
     foreach side $pattern {
         set x [expr {$index * $pitch - $row_half}]
-        place m1_$index sky130_fd_pr__nfet_01v8 $x 0 w 4 l 0.15 nf 6 guard 0 full_metal 1 topc 1 botc 0 viasrc -50 viadrn +50
+        place m1_$index sky130_fd_pr__nfet_01v8 $x 0 w 4.35 l 0.18 nf 6 guard 0 full_metal 1 topc 1 botc 0 viasrc -50 viadrn +50
 
         # join the gate contacts, which alternate top and bottom per finger
-        rect poly [expr {$x - 1.365}] 2.09 [expr {$x + 1.365}] 2.44
-        rect metal1 [expr {$x - 0.865}] 2.16 [expr {$x + 1.345}] 2.39
-        rect metal1 [expr {$x - 1.345}] -2.39 [expr {$x + 0.865}] -2.16
+        rect poly [expr {$x - 1.365}] 2.265 [expr {$x + 1.365}] 2.615
+        rect metal1 [expr {$x - 0.865}] 2.335 [expr {$x + 1.345}] 2.565
+        rect metal1 [expr {$x - 1.345}] -2.565 [expr {$x + 0.865}] -2.335
 
         # run the gate up to its track
-        rect metal1 [expr {$x + 0.11}] 2.16 [expr {$x + 0.37}] [expr {$gate_track($side) + 0.16}]
+        rect metal1 [expr {$x + 0.11}] 2.335 [expr {$x + 0.37}] [expr {$gate_track($side) + 0.16}]
         drop [expr {$x + 0.24}] $gate_track($side)
 
         # drop sources and drains onto their tracks
@@ -81,8 +81,8 @@ draw gm_stage {
     # place the end dummies and tie them to the rail below
     foreach direction {-1 1} {
         set x [expr {$direction * ($row_half + $dummy_offset)}]
-        place dummy_$direction sky130_fd_pr__nfet_01v8 $x 0 w 4 l 0.15 nf 2 guard 0 full_metal 1 topc 1 botc 0
-        rect metal1 [expr {$x - 0.595}] [expr {$rail_row - 0.25}] [expr {$x + 0.595}] 2.39
+        place dummy_$direction sky130_fd_pr__nfet_01v8 $x 0 w 4.35 l 0.18 nf 2 guard 0 full_metal 1 topc 1 botc 0
+        rect metal1 [expr {$x - 0.595}] [expr {$rail_row - 0.25}] [expr {$x + 0.595}] 2.565
     }
 
     # taper the drain tracks with the current that they carry toward their pins
@@ -109,7 +109,7 @@ draw gm_stage {
     rect metal2 -13.1 [expr {$gate_track(b) - 0.16}] 23.6 [expr {$gate_track(b) + 0.16}]
 
     # tap the substrate below the row
-    taprow -37.7 37.7 $rail_row
+    taprow -37.2 37.2 $rail_row
 
     # Rs row: ten 5.73 um units with their sp and sn tracks over the upper terminals
     set resistor_pitch 6.6
@@ -133,13 +133,13 @@ draw gm_stage {
 
     # place the divider capacitors, with the rf strips facing the centre and the vss strips the outer edges
     set coupling_x 12.63
-    set shunt_x 30.58
+    set shunt_x 30.33
     set coupling_y 14.5
-    set shunt_y 11.95
+    set shunt_y 11.7
     place ccp sky130_fd_pr__cap_mim_m3_1 -$coupling_x $coupling_y w 17.4 l 17.4
     place ccn sky130_fd_pr__cap_mim_m3_1 $coupling_x $coupling_y w 17.4 l 17.4
-    place cap sky130_fd_pr__cap_mim_m3_1 -$shunt_x $shunt_y w 12.3 l 12.3
-    place can sky130_fd_pr__cap_mim_m3_1 $shunt_x $shunt_y w 12.3 l 12.3
+    place cap sky130_fd_pr__cap_mim_m3_1 -$shunt_x $shunt_y w 11.8 l 11.8
+    place can sky130_fd_pr__cap_mim_m3_1 $shunt_x $shunt_y w 11.8 l 11.8
     foreach name {ccn cap} {
         select cell $name
         sideways
@@ -162,9 +162,9 @@ draw gm_stage {
 
     # tie the shunt bottom plates to the row rail
     foreach direction {-1 1} {
-        set inner [expr {$direction * 36.66}]
-        set outer [expr {$direction * 37.66}]
-        set x [expr {$direction * 37.16}]
+        set inner [expr {$direction * 36.16}]
+        set outer [expr {$direction * 37.16}]
+        set x [expr {$direction * 36.66}]
         span metal3 $inner [expr {$rail_row + 0.4}] $outer 6.0
         span metal2 $inner [expr {$rail_row - 0.35}] $outer [expr {$rail_row + 1.2}]
         cut via1 $x $rail_row 0.7 0.4
