@@ -11,7 +11,7 @@ vlon vlon 0 1.10
 * A fixed vbl of 0.568 V, right at tt, drives the outputs to 0.49 V at ss_hot and 1.83 V at ff_hot, so the
 * line comes from the replica diode instead and MPL carries its 0.32 mA at every corner.
 ibl vbl 0 20u
-xmplr vbl vbl lr vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 nrd=0.00725 nrs=0.00725
+xmplr vbl vbl lr vdd sky130_fd_pr__pfet_01v8 w=30 l=1 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16 nrd=0.009667 nrs=0.009667
 xrlr1 vdd lr1 0 sky130_fd_pr__res_high_po_2p85 l=2.44
 xrlr2 lr1 lr2 0 sky130_fd_pr__res_high_po_2p85 l=2.44
 xrlr3 lr2 lr3 0 sky130_fd_pr__res_high_po_2p85 l=2.44
