@@ -32,18 +32,20 @@ proc tap_row {kind x1 x2 y} {
 draw quad {
     set middle 20.3
 
-    # switch row, A B C D D C B A with each unit 8 fingers of 4 um
+    # switch row, A B C D D C B A with each unit 8 fingers of 6 um
     # Drains take the even strips, so the outer strips are drain and dp and dn keep four inner strips a unit.
+    # The row is centred at y -1 to keep the gate straps at 2 um, under the gate lines and the bias resistors.
+    # The inner tracks sit 1.5 um apart over the 6 um strips to cut their side coupling.
     set switch_pitch 5.8
     set switch_order {a b c d d c b a}
     set gate_net {a glp b gln c gln d glp}
     set drain_net {a outp b outn c outp d outn}
     set source_net {a dp b dp c dn d dn}
-    set track_y {outp 1.15 dp 0.25 outn -0.65 dn -1.55 glp 2.95 gln 3.75}
+    set track_y {outp 1.15 dp -0.35 outn -1.85 dn -3.35 glp 2.95 gln 3.75}
     set index 0
     foreach unit $switch_order {
         set x [expr {$index * $switch_pitch}]
-        place xsw$index sky130_fd_pr__nfet_01v8_lvt $x 0 w 4 l 0.3 nf 8 guard 0 full_metal 1 topc 1 botc 0
+        place xsw$index sky130_fd_pr__nfet_01v8_lvt $x -1 w 6 l 0.3 nf 8 guard 0 full_metal 1 topc 1 botc 0
         for {set strip 0} {$strip <= 8} {incr strip} {
             set xs [expr {$x - 2.36 + 0.59 * $strip}]
             if {$strip % 2 == 0} {
@@ -62,21 +64,21 @@ draw quad {
 
     # switch dummies, every terminal on the tap row
     foreach x [list -4.03 [expr {$switch_last + 4.03}]] {
-        place xswd[expr {int($x)}] sky130_fd_pr__nfet_01v8_lvt $x 0 w 4 l 0.3 nf 2 guard 0 full_metal 1 topc 1 botc 0
+        place xswd[expr {int($x)}] sky130_fd_pr__nfet_01v8_lvt $x -1 w 6 l 0.3 nf 2 guard 0 full_metal 1 topc 1 botc 0
         foreach xs [list [expr {$x - 0.59}] $x [expr {$x + 0.59}]] {
-            rect metal1 [expr {$xs - 0.115}] -2.9 [expr {$xs + 0.115}] 1.845
+            rect metal1 [expr {$xs - 0.115}] -4.9 [expr {$xs + 0.115}] 1.845
         }
         rect metal1 [expr {$x - 0.705}] 1.8 [expr {$x - 0.475}] 2.235
         rect metal1 [expr {$x - 0.705}] 2.005 [expr {$x + 0.705}] 2.235
     }
-    tap_row psub -5.6 [expr {$switch_last + 5.6}] -3.4
+    tap_row psub -5.6 [expr {$switch_last + 5.6}] -5.4
 
     # switch tracks
     # dp runs between the output tracks to keep outp and outn apart
     track -2.6 [expr {$switch_last + 2.6}] 1.15
-    track -2.6 [expr {$switch_last + 2.6}] 0.25
-    track -2.6 [expr {$switch_last + 2.6}] -0.65
-    track [expr {2 * $switch_pitch - 2.6}] [expr {5 * $switch_pitch + 2.6}] -1.55
+    track -2.6 [expr {$switch_last + 2.6}] -0.35
+    track -2.6 [expr {$switch_last + 2.6}] -1.85
+    track [expr {2 * $switch_pitch - 2.6}] [expr {5 * $switch_pitch + 2.6}] -3.35
     track -9.15 [expr {$switch_last + 0.2}] 2.95
     track [expr {$switch_pitch - 0.2}] [expr {$switch_last + 9.15}] 3.75
 
@@ -237,11 +239,11 @@ draw quad {
     set row1 [lindex $mpl_rows 0]
     set row2 [lindex $mpl_rows 2]
     rect metal3 [expr {$outp_x - 0.3}] 0.85 [expr {$outp_x + 0.3}] [expr {$row2 - 12.3}]
-    rect metal3 [expr {$outn_x - 0.3}] -0.95 [expr {$outn_x + 0.3}] [expr {$row2 - 10.7}]
+    rect metal3 [expr {$outn_x - 0.3}] -2.15 [expr {$outn_x + 0.3}] [expr {$row2 - 10.7}]
     rect metal3 [expr {$loadsp_x - 0.3}] [expr {$loadsp_y - 0.3}] [expr {$loadsp_x + 0.3}] [expr {$row2 - 2.7}]
     rect metal3 [expr {$loadsn_x - 0.3}] [expr {$loadsn_y - 0.3}] [expr {$loadsn_x + 0.3}] [expr {$row2 + 3.3}]
     foreach y [list 1.15 $rl_outp_y [expr {$row1 - 12.6}] [expr {$row2 - 12.6}]] {via_m2m3 $outp_x $y}
-    foreach y [list -0.65 $rl_outn_y [expr {$row1 - 11.0}] [expr {$row2 - 11.0}]] {via_m2m3 $outn_x $y}
+    foreach y [list -1.85 $rl_outn_y [expr {$row1 - 11.0}] [expr {$row2 - 11.0}]] {via_m2m3 $outn_x $y}
     foreach y [list $loadsp_y [expr {$row1 - 3.0}] [expr {$row2 - 3.0}]] {via_m2m3 $loadsp_x $y}
     foreach y [list $loadsn_y [expr {$row1 + 3.0}] [expr {$row2 + 3.0}]] {via_m2m3 $loadsn_x $y}
 
@@ -251,12 +253,12 @@ draw quad {
     pin vlop metal1 [expr {$rb_left - 0.295}] 20.4 [expr {$rb_left + 0.295}] 22.4
     pin vlon metal1 [expr {$rb_right - 0.295}] 20.4 [expr {$rb_right + 0.295}] 22.4
     pin vbl metal3 0.5 [expr {$row2 + 9.6}] 1.1 [expr {$row2 + 10.44}]
-    pin dp metal2 -2.6 0.05 -1.6 0.45
-    pin dn metal2 [expr {2 * $switch_pitch - 2.6}] -1.75 [expr {2 * $switch_pitch - 1.6}] -1.35
+    pin dp metal2 -2.6 -0.55 -1.6 -0.15
+    pin dn metal2 [expr {2 * $switch_pitch - 2.6}] -3.55 [expr {2 * $switch_pitch - 1.6}] -3.15
     pin outp metal3 [expr {$outp_x - 0.3}] [expr {$row2 - 13.6}] [expr {$outp_x + 0.3}] [expr {$row2 - 12.3}]
     pin outn metal3 [expr {$outn_x - 0.3}] [expr {$row2 - 12.0}] [expr {$outn_x + 0.3}] [expr {$row2 - 10.7}]
     pin vdd metal1 [expr {$well_left + 1.1}] [expr {$well_tap_y + 0.1}] [expr {$well_left + 3.1}] [expr {$well_tap_y + 0.6}]
-    pin vss metal1 -5.5 -3.3 -3.5 -2.8
+    pin vss metal1 -5.5 -5.3 -3.5 -4.8
     tag loadsp metal2 [expr {$rd_first - 0.2}] [expr {$loadsp_y - 0.2}] [expr {$rd_first + 0.8}] [expr {$loadsp_y + 0.2}]
     tag loadsn metal2 [expr {$rd_first - 0.2}] [expr {$loadsn_y - 0.2}] [expr {$rd_first + 0.8}] [expr {$loadsn_y + 0.2}]
     tag glp metal2 -7.0 2.75 -6.0 3.15
