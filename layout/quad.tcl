@@ -170,28 +170,28 @@ draw quad {
     rect metal1 [expr {$rd_left_dummy - 1.405}] $rd_bottom [expr {$middle + 3.33 * $rd_half + 1.405}] [expr {$rd_y - 1.195}]
     rect metal1 [expr {$rd_left_dummy - 0.4}] $rd_bottom [expr {$rd_left_dummy + 0.4}] [expr {$well_tap_y + 0.6}]
 
-    # load current sources, A B B A over B A A B, each unit 12 fingers of 20 um
+    # load current sources, A B B A over B A A B, each unit 12 fingers of 15 um at L 1
     # The pfet cell's box is the well, which sits 0.085 um low, so the units are placed that much down.
     # Drains reach down to their own tracks under each row, off the gate poly, to keep vbl off the outputs.
-    set finger_pitch 2.29
+    set finger_pitch 1.29
     set unit_fingers 12
     set unit_half [expr {$unit_fingers * $finger_pitch / 2}]
     set mpl_pitch [expr {2 * $unit_half + 0.98}]
-    set mpl_rows [list [expr {$rd_y + 19.5}] {a b b a} [expr {$rd_y + 44.8}] {b a a b}]
+    set mpl_rows [list [expr {$rd_y + 17.0}] {a b b a} [expr {$rd_y + 37.3}] {b a a b}]
     set mpl_first [expr {$middle - 1.5 * $mpl_pitch}]
     set mpl_last [expr {$middle + 1.5 * $mpl_pitch}]
-    set mpl_dummy_offset [expr {$unit_half + 3.27}]
+    set mpl_dummy_offset [expr {$unit_half + 0.98 + $finger_pitch}]
     set row_index 0
     foreach {y order} $mpl_rows {
         set index 0
         foreach unit $order {
             set x [expr {$mpl_first + $index * $mpl_pitch}]
-            place xmpl$row_index$index sky130_fd_pr__pfet_01v8 $x [expr {$y - 0.085}] w 20 l 2 nf $unit_fingers guard 0 full_metal 1 topc 1 botc 0
+            place xmpl$row_index$index sky130_fd_pr__pfet_01v8 $x [expr {$y - 0.085}] w 15 l 1 nf $unit_fingers guard 0 full_metal 1 topc 1 botc 0
             for {set strip 0} {$strip <= $unit_fingers} {incr strip} {
                 set xs [expr {$x - $unit_half + $finger_pitch * $strip}]
                 if {$strip % 2 == 1} {
-                    if {$unit eq "a"} {set drain_y [expr {$y - 12.6}]} else {set drain_y [expr {$y - 11.0}]}
-                    rect metal1 [expr {$xs - 0.115}] $drain_y [expr {$xs + 0.115}] [expr {$y - 10.0}]
+                    if {$unit eq "a"} {set drain_y [expr {$y - 10.1}]} else {set drain_y [expr {$y - 8.5}]}
+                    rect metal1 [expr {$xs - 0.115}] $drain_y [expr {$xs + 0.115}] [expr {$y - 7.5}]
                     drop $xs $drain_y
                 } else {
                     if {$unit eq "a"} {drop $xs [expr {$y - 3.0}]} else {drop $xs [expr {$y + 3.0}]}
@@ -199,51 +199,52 @@ draw quad {
             }
             incr index
         }
-        rect metal1 [expr {$mpl_first - $unit_half + 0.165}] [expr {$y + 10.025}] [expr {$mpl_last + $unit_half - 0.165}] [expr {$y + 10.255}]
-        foreach offset {-12.6 -11.0 -3.0 3.0} {
+        rect metal1 [expr {$mpl_first - $unit_half + 0.165}] [expr {$y + 7.525}] [expr {$mpl_last + $unit_half - 0.165}] [expr {$y + 7.755}]
+        foreach offset {-10.1 -8.5 -3.0 3.0} {
             track [expr {$mpl_first - $unit_half - 0.24}] [expr {$mpl_last + $unit_half + 0.24}] [expr {$y + $offset}]
         }
 
         # row dummies, tied to vdd
         foreach x [list [expr {$mpl_first - $mpl_dummy_offset}] [expr {$mpl_last + $mpl_dummy_offset}]] {
-            place xmpld$row_index[expr {$x > $middle}] sky130_fd_pr__pfet_01v8 $x [expr {$y - 0.085}] w 20 l 2 nf 2 guard 0 full_metal 1 topc 1 botc 0
-            rect metal1 [expr {$x - 2.405}] [expr {$y + 10.025}] [expr {$x + 2.405}] [expr {$y + 10.255}]
-            foreach xs [list [expr {$x - 2.29}] $x [expr {$x + 2.29}]] {
+            place xmpld$row_index[expr {$x > $middle}] sky130_fd_pr__pfet_01v8 $x [expr {$y - 0.085}] w 15 l 1 nf 2 guard 0 full_metal 1 topc 1 botc 0
+            set dummy_half [expr {$finger_pitch + 0.115}]
+            rect metal1 [expr {$x - $dummy_half}] [expr {$y + 7.525}] [expr {$x + $dummy_half}] [expr {$y + 7.755}]
+            foreach xs [list [expr {$x - $finger_pitch}] $x [expr {$x + $finger_pitch}]] {
                 if {$row_index == 0} {
-                    rect metal1 [expr {$xs - 0.115}] [expr {$well_tap_y + 0.1}] [expr {$xs + 0.115}] [expr {$y + 9.82}]
+                    rect metal1 [expr {$xs - 0.115}] [expr {$well_tap_y + 0.1}] [expr {$xs + 0.115}] [expr {$y + 7.32}]
                 } else {
-                    rect metal1 [expr {$xs - 0.115}] [expr {[lindex $mpl_rows 0] + 9.0}] [expr {$xs + 0.115}] [expr {$y + 9.82}]
+                    rect metal1 [expr {$xs - 0.115}] [expr {[lindex $mpl_rows 0] + 6.5}] [expr {$xs + 0.115}] [expr {$y + 7.32}]
                 }
             }
-            rect metal1 [expr {$x - 2.405}] [expr {$y + 9.0}] [expr {$x - 2.175}] [expr {$y + 10.255}]
+            rect metal1 [expr {$x - $dummy_half}] [expr {$y + 6.5}] [expr {$x - $dummy_half + 0.23}] [expr {$y + 7.755}]
         }
 
         # gate line and the well tap above the row
-        drop 0 [expr {$y + 10.14}]
-        track -0.2 1.1 [expr {$y + 10.14}]
-        via_m2m3 0.8 [expr {$y + 10.14}]
+        drop 0 [expr {$y + 7.64}]
+        track -0.2 1.1 [expr {$y + 7.64}]
+        via_m2m3 0.8 [expr {$y + 7.64}]
         incr row_index
     }
     set well_left [expr {$mpl_first - $mpl_dummy_offset - 3.5}]
     set well_right [expr {$mpl_last + $mpl_dummy_offset + 3.5}]
-    set rows_top [expr {[lindex $mpl_rows 2] + 11.2}]
+    set rows_top [expr {[lindex $mpl_rows 2] + 8.7}]
     rect nwell $well_left [expr {$well_tap_y - 0.7}] $well_right [expr {$rows_top + 1.2}]
     tap_row nsub [expr {$well_left + 1.0}] [expr {$well_right - 1.0}] $well_tap_y
-    tap_row nsub [expr {$well_left + 1.0}] [expr {$well_right - 1.0}] [expr {[lindex $mpl_rows 0] + 11.2}]
+    tap_row nsub [expr {$well_left + 1.0}] [expr {$well_right - 1.0}] [expr {[lindex $mpl_rows 0] + 8.7}]
     tap_row nsub [expr {$well_left + 1.0}] [expr {$well_right - 1.0}] $rows_top
-    rect metal3 0.5 [expr {[lindex $mpl_rows 0] + 10.14}] 1.1 [expr {[lindex $mpl_rows 2] + 10.44}]
+    rect metal3 0.5 [expr {[lindex $mpl_rows 0] + 7.64}] 1.1 [expr {[lindex $mpl_rows 2] + 7.94}]
 
     # trunks between the switch row, the loads and the current sources
     set loadsp_x [expr {$middle - 2.4}]
     set loadsn_x [expr {$middle + 2.4}]
     set row1 [lindex $mpl_rows 0]
     set row2 [lindex $mpl_rows 2]
-    rect metal3 [expr {$outp_x - 0.3}] 0.85 [expr {$outp_x + 0.3}] [expr {$row2 - 12.3}]
-    rect metal3 [expr {$outn_x - 0.3}] -2.15 [expr {$outn_x + 0.3}] [expr {$row2 - 10.7}]
+    rect metal3 [expr {$outp_x - 0.3}] 0.85 [expr {$outp_x + 0.3}] [expr {$row2 - 9.8}]
+    rect metal3 [expr {$outn_x - 0.3}] -2.15 [expr {$outn_x + 0.3}] [expr {$row2 - 8.2}]
     rect metal3 [expr {$loadsp_x - 0.3}] [expr {$loadsp_y - 0.3}] [expr {$loadsp_x + 0.3}] [expr {$row2 - 2.7}]
     rect metal3 [expr {$loadsn_x - 0.3}] [expr {$loadsn_y - 0.3}] [expr {$loadsn_x + 0.3}] [expr {$row2 + 3.3}]
-    foreach y [list 1.15 $rl_outp_y [expr {$row1 - 12.6}] [expr {$row2 - 12.6}]] {via_m2m3 $outp_x $y}
-    foreach y [list -1.85 $rl_outn_y [expr {$row1 - 11.0}] [expr {$row2 - 11.0}]] {via_m2m3 $outn_x $y}
+    foreach y [list 1.15 $rl_outp_y [expr {$row1 - 10.1}] [expr {$row2 - 10.1}]] {via_m2m3 $outp_x $y}
+    foreach y [list -1.85 $rl_outn_y [expr {$row1 - 8.5}] [expr {$row2 - 8.5}]] {via_m2m3 $outn_x $y}
     foreach y [list $loadsp_y [expr {$row1 - 3.0}] [expr {$row2 - 3.0}]] {via_m2m3 $loadsp_x $y}
     foreach y [list $loadsn_y [expr {$row1 + 3.0}] [expr {$row2 + 3.0}]] {via_m2m3 $loadsn_x $y}
 
@@ -252,11 +253,11 @@ draw quad {
     pin lon metal4 [expr {$cl_right + 15.43}] [expr {$cl_y - 17.5}] [expr {$cl_right + 15.91}] [expr {$cl_y - 15.5}]
     pin vlop metal1 [expr {$rb_left - 0.295}] 20.4 [expr {$rb_left + 0.295}] 22.4
     pin vlon metal1 [expr {$rb_right - 0.295}] 20.4 [expr {$rb_right + 0.295}] 22.4
-    pin vbl metal3 0.5 [expr {$row2 + 9.6}] 1.1 [expr {$row2 + 10.44}]
+    pin vbl metal3 0.5 [expr {$row2 + 7.1}] 1.1 [expr {$row2 + 7.94}]
     pin dp metal2 -2.6 -0.55 -1.6 -0.15
     pin dn metal2 [expr {2 * $switch_pitch - 2.6}] -3.55 [expr {2 * $switch_pitch - 1.6}] -3.15
-    pin outp metal3 [expr {$outp_x - 0.3}] [expr {$row2 - 13.6}] [expr {$outp_x + 0.3}] [expr {$row2 - 12.3}]
-    pin outn metal3 [expr {$outn_x - 0.3}] [expr {$row2 - 12.0}] [expr {$outn_x + 0.3}] [expr {$row2 - 10.7}]
+    pin outp metal3 [expr {$outp_x - 0.3}] [expr {$row2 - 11.1}] [expr {$outp_x + 0.3}] [expr {$row2 - 9.8}]
+    pin outn metal3 [expr {$outn_x - 0.3}] [expr {$row2 - 9.5}] [expr {$outn_x + 0.3}] [expr {$row2 - 8.2}]
     pin vdd metal1 [expr {$well_left + 1.1}] [expr {$well_tap_y + 0.1}] [expr {$well_left + 3.1}] [expr {$well_tap_y + 0.6}]
     pin vss metal1 -5.5 -5.3 -3.5 -4.8
     tag loadsp metal2 [expr {$rd_first - 0.2}] [expr {$loadsp_y - 0.2}] [expr {$rd_first + 0.8}] [expr {$loadsp_y + 0.2}]
