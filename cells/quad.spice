@@ -25,8 +25,8 @@ xm3c outp gln dn vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.3 nf=16 ad=15.66 as=13
 xm3d outn glp dn vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.3 nf=16 ad=15.66 as=13.92 pd=113.22 ps=100.64 nrd=0.003021 nrs=0.003021
 
 * loads, 2.85 um wide for matching
-xrlp vdd outp vss sky130_fd_pr__res_high_po_2p85 l=15.8   $ 1.92 kohm, 0.75 V drop at 0.39 mA
-xrln vdd outn vss sky130_fd_pr__res_high_po_2p85 l=15.8
+xrlp vdd outp vss sky130_fd_pr__res_high_po_2p85 l=16.05   $ 1.92 kohm, 0.75 V drop at 0.39 mA
+xrln vdd outn vss sky130_fd_pr__res_high_po_2p85 l=16.05
 
 * load current source degeneration, six 400 ohm units in parallel a side
 xrdp1 vdd loadsp vss sky130_fd_pr__res_high_po_2p85 l=2.44   $ 32 mV drop, unit shared with the vbl replica
