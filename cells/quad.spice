@@ -25,7 +25,7 @@ xm3c outp gln dn vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.3 nf=16 ad=15.66 as=13
 xm3d outn glp dn vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.3 nf=16 ad=15.66 as=13.92 pd=113.22 ps=100.64 nrd=0.003021 nrs=0.003021
 
 * loads, 2.85 um wide for matching
-xrlp vdd outp vss sky130_fd_pr__res_high_po_2p85 l=16.05   $ 1.92 kohm, 0.75 V drop at 0.39 mA
+xrlp vdd outp vss sky130_fd_pr__res_high_po_2p85 l=16.05   $ 1.97 kohm, 0.70 V drop at 0.36 mA
 xrln vdd outn vss sky130_fd_pr__res_high_po_2p85 l=16.05
 
 * load current source degeneration, six 400 ohm units in parallel a side
@@ -42,7 +42,7 @@ xrdn4 vdd loadsn vss sky130_fd_pr__res_high_po_2p85 l=2.44
 xrdn5 vdd loadsn vss sky130_fd_pr__res_high_po_2p85 l=2.44
 xrdn6 vdd loadsn vss sky130_fd_pr__res_high_po_2p85 l=2.44
 
-* load current sources, 0.48 mA a side
+* load current sources, 0.38 mA a side
 * Their drain capacitance, with the switches, the wiring and the buffer, places the load pole near 110 MHz,
 * so no separate load capacitor is drawn.
 * Both are sized for headroom and noise together. L 1 puts the saturation knee low enough for the crest of the
