@@ -32,18 +32,18 @@ xrr6 vr5 vss vss sky130_fd_pr__res_high_po_5p73 l=1.626
 
 * vbl line
 * Eight MPL fingers on one degeneration unit carry 1/6 of MPL's current. The MPL gates hold about 7 pF,
-* and the line runs at 64 uA to charge them within the start-up window.
-xmnl vbl iref vss vss sky130_fd_pr__nfet_01v8 w=102.4 l=1 nf=4 ad=14.85 as=22.27 pd=103.56 ps=155.34 nrd=0.002832 nrs=0.002832   $ 64 uA
+* and the line runs at 52 uA to charge them within the start-up window.
+xmnl vbl iref vss vss sky130_fd_pr__nfet_01v8 w=83.2 l=1 nf=4 ad=12.06 as=18.1 pd=84.36 ps=126.54 nrd=0.003486 nrs=0.003486   $ 52 uA
 xmplr vbl vbl lr vdd sky130_fd_pr__pfet_01v8 w=120 l=1 nf=8 ad=17.4 as=21.75 pd=122.3 ps=152.9 nrd=0.002417 nrs=0.002417
 xrlr vdd lr vss sky130_fd_pr__res_high_po_2p85 l=2.44   $ one MPL source unit
 
 * quad gate level
-* The replica runs at the quad's current density on a poly drop of 0.30 V. The running LO lifts the mean
-* source node by about 60 mV over this, which puts the mean dp near 0.36 V and leaves the on switch
+* The replica runs at the quad's current density on a poly drop of 0.29 V. The running LO lifts the mean
+* source node by about 70 mV over this, which puts the mean dp near 0.37 V and leaves the on switch
 * its margin at the trough of the output swing at 1.62 V.
 xmpv vlo pfeed vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145   $ 45 uA
 xm3l vlo vlo vx vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.3 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 nrd=0.02417 nrs=0.02417   $ two quad fingers
-xrx vx vss vss sky130_fd_pr__res_high_po_0p69 l=13.4   $ 6.7 kohm
+xrx vx vss vss sky130_fd_pr__res_high_po_0p69 l=12.95   $ 6.5 kohm
 
 * output common-mode sense
 * Each sense resistor is bypassed so that the amplifier's input capacitance makes no pole in the loop.

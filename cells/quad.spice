@@ -13,7 +13,7 @@ xcln2 gln lon sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xrbp vlop glp vss sky130_fd_pr__res_high_po_0p69 l=16.4   $ 5 kohm
 xrbn vlon gln vss sky130_fd_pr__res_high_po_0p69 l=16.4
 
-* switches, low threshold, 0.42 mA each at rest
+* switches, low threshold, 0.33 mA each at rest
 * 6 um fingers pull more of the RF current away from M1's drain conductance at dp, which lifts the fast
 * corners' gain more than the slow corners'.
 * The lvt card's flicker is far below the standard device's, which takes the quad's noise term at 100 kHz
@@ -42,7 +42,7 @@ xrdn4 vdd loadsn vss sky130_fd_pr__res_high_po_2p85 l=2.44
 xrdn5 vdd loadsn vss sky130_fd_pr__res_high_po_2p85 l=2.44
 xrdn6 vdd loadsn vss sky130_fd_pr__res_high_po_2p85 l=2.44
 
-* load current sources, 0.38 mA a side
+* load current sources, 0.31 mA a side
 * Their drain capacitance, with the switches, the wiring and the buffer, places the load pole near 110 MHz,
 * so no separate load capacitor is drawn.
 * Both are sized for headroom and noise together. L 1 puts the saturation knee low enough for the crest of the
