@@ -32,8 +32,8 @@ xrr6 vr5 vss vss sky130_fd_pr__res_high_po_5p73 l=1.626
 
 * vbl line
 * Eight MPL fingers on one degeneration unit carry 1/6 of MPL's current. The MPL gates hold about 7 pF,
-* and the line runs at 52 uA to charge them within the start-up window.
-xmnl vbl iref vss vss sky130_fd_pr__nfet_01v8 w=83.2 l=1 nf=4 ad=12.06 as=18.1 pd=84.36 ps=126.54 nrd=0.003486 nrs=0.003486   $ 52 uA
+* and the line runs at 64 uA to charge them within the start-up window.
+xmnl vbl iref vss vss sky130_fd_pr__nfet_01v8 w=102.4 l=1 nf=4 ad=14.85 as=22.27 pd=103.56 ps=155.34 nrd=0.002832 nrs=0.002832   $ 64 uA
 xmplr vbl vbl lr vdd sky130_fd_pr__pfet_01v8 w=120 l=1 nf=8 ad=17.4 as=21.75 pd=122.3 ps=152.9 nrd=0.002417 nrs=0.002417
 xrlr vdd lr vss sky130_fd_pr__res_high_po_2p85 l=2.44   $ one MPL source unit
 

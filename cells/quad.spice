@@ -42,7 +42,7 @@ xrdn4 vdd loadsn vss sky130_fd_pr__res_high_po_2p85 l=2.44
 xrdn5 vdd loadsn vss sky130_fd_pr__res_high_po_2p85 l=2.44
 xrdn6 vdd loadsn vss sky130_fd_pr__res_high_po_2p85 l=2.44
 
-* load current sources, 0.31 mA a side
+* load current sources, 0.38 mA a side
 * Their drain capacitance, with the switches, the wiring and the buffer, places the load pole near 110 MHz,
 * so no separate load capacitor is drawn.
 * Both are sized for headroom and noise together. L 1 puts the saturation knee low enough for the crest of the
