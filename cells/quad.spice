@@ -13,7 +13,7 @@ xcln2 gln lon sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xrbp vlop glp vss sky130_fd_pr__res_high_po_0p69 l=16.4   $ 5 kohm
 xrbn vlon gln vss sky130_fd_pr__res_high_po_0p69 l=16.4
 
-* switches, low threshold, 0.33 mA each at rest
+* switches, low threshold, 0.37 mA each at rest
 * 6 um fingers pull more of the RF current away from M1's drain conductance at dp, which lifts the fast
 * corners' gain more than the slow corners'.
 * The lvt card's flicker is far below the standard device's, which takes the quad's noise term at 100 kHz
