@@ -4,8 +4,8 @@ islbleed datasheet
 islbleed downconverts a 2.44 GHz RF signal to a low IF in a double-balanced Gilbert cell whose
 transconductor current is mostly bled past the switching quad. You get at least 12 dB of voltage
 conversion gain into a 2 pF baseband filter input at the four sign-off corners, which span 1.62 to
-1.98 V and -40 to 85 C, and the mixer draws 5.9 mA at tt. The fast, hot, low-resistor corner with a
-1.62 V supply falls short (see Open items). The transconductor, bleed and quad are drawn in SKY130. A
+1.98 V and -40 to 85 C, and the mixer draws 5.86 mA at tt. The input compression point falls short
+of -12 dBm at the slow, cold corner (see Open items). The transconductor, bleed and quad are drawn in SKY130. A
 Verilog-A model of the mixer, with its parameters taken from block simulations at each corner, covers
 the records that are too long for transistor simulation.
 
@@ -27,7 +27,7 @@ Pin         Direction  Function
 vdd, vss    supply     1.62 to 1.98 V. vss is also the substrate.
 rfp, rfn    input      RF, 2.40 to 2.48 GHz, from 50 ohm per side. AC-coupled inside.
 lop, lon    input      LO, 0.8 V peak-to-peak differential from 50 ohm per side. AC-coupled inside.
-ifp, ifn    output     IF, each into 2 pF, at 0.96 V common mode at tt (model bench, extracted).
+ifp, ifn    output     IF, each into 2 pF, at 0.99 V common mode at tt (model bench, extracted).
 iref        input      50 uA at 27 C sourced into the pin, proportional to 1/R of res_high_po.
 ==========  =========  ===========================================================================
 
@@ -39,15 +39,15 @@ per side into lop and lon. Source the reference current into iref from the radio
 IF appears differentially on ifp and ifn. From a supply ramp the quad current settles within 1% in under
 500 ns at every corner (extracted, function testbench).
 
-The RF pins see about 0.29 pF and 0.18 mS a side at 2.445 GHz, and the LO pins about 0.28 pF
+The RF pins see about 0.29 pF and 0.19 mS a side at 2.445 GHz, and the LO pins about 0.37 pF
 (model bench, extracted, tt). A capacitive divider passes about 0.57 of the pin voltage to the M1 gates,
 which lowers the drain voltage that M1 needs at the RF peak. The bleed supplies about two thirds of M1's
-current, so the quad carries 0.7 to 1.0 mA a side and switches with a small overdrive. The output
-common-mode loop compares the mean of the quad outputs with a reference halfway between a 0.3 V pedestal
+current, so the quad carries 0.6 to 0.9 mA a side and switches with a small overdrive. The output
+common-mode loop compares the mean of the quad outputs with a reference halfway between a 0.39 V pedestal
 and VDD, and trims the bleed through its gate line vbp. The quad current is therefore set by the load
 current source's current and RL's drop.
 
-The gain rises with the LO amplitude, and from 0.8 V peak-to-peak differential up it is within 0.7 dB of
+The gain rises with the LO amplitude, and from 0.8 V peak-to-peak differential up it is within 0.6 dB of
 its value at 1.6 V (model, ``make records`` at tt).
 
 .. image:: gain_vs_lo.png
@@ -58,19 +58,20 @@ Blocks
 ==========  ========================================================================  ====================
 Block       Devices                                                                   Current, tt at rest
 ==========  ========================================================================  ====================
-gm_stage    nfet_01v8 W 120 L 0.15, Rs 33 ohm, Cc 0.62 pF, Ca 0.31 pF, Rg 3 kohm      2.4 mA a side
-bleed       pfet_01v8_lvt W 96 L 0.35 with 120 ohm of source resistance               1.6 mA a side
-quad        nfet_01v8_lvt W 64 L 0.3 (four), Cl 3.6 pF, Rb 5 kohm, RL 1.9 kohm,       0.8 mA a side
-            load current source MPL pfet_01v8 W 960 L 2 with 67 ohm of source
+gm_stage    nfet_01v8 W 130.5 L 0.18, Rs 33 ohm, Cc 0.62 pF, Ca 0.29 pF, Rg 3 kohm    2.4 mA a side
+bleed       pfet_01v8_lvt W 96 L 0.35 with 120 ohm of source resistance               1.7 mA a side
+quad        nfet_01v8_lvt W 96 L 0.3 (four), Cl 3.6 pF, Rb 5 kohm, RL 2.0 kohm,       0.74 mA a side
+            load current source MPL pfet_01v8 W 720 L 1 with 67 ohm of source         (MPL 0.38 mA)
             resistance
 if_buffer   native nfet_03v3_nvt W 480 L 0.6, sink nfet_01v8 W 400 L 1                0.25 mA a side
-bias        mirrors, M1 replica for vg, MPL replica for vbl, bleed replica for        about 0.4 mA
+bias        mirrors, M1 replica for vg, MPL replica for vbl, bleed replica for        about 0.37 mA
             vbp, quad-gate replica for vlo, common-mode amplifier and reference
 ==========  ========================================================================  ====================
 
 The currents are from the schematic's operating point at tt with the LO at rest. With the LO running the
-quad current is 0.86 mA a side (extracted, tt). The bias block takes about 0.4 mA, above the 0.35 mA of
-its budget, because the vg and vbl replicas run at 112 and 80 uA for start-up speed.
+quad current is 0.74 mA a side (extracted, tt). The bias block takes about 0.37 mA (the sum of its mirror
+currents), just above the 0.35 mA of its budget, because the vg line runs at about 100 uA for start-up
+speed.
 
 The drawn blocks are shown below in the kit's layer colours. The M1 pair is interdigitated with dummies,
 the bleed pair is drawn in two mirrored ABBA rows, the switches are one common-centroid row with both
@@ -91,34 +92,35 @@ at the RF pins, with RF at 2.445 GHz and a 5 MHz IF. The headroom rows are the l
 ====================================== ======== ======== ======== ======== ========
 Figure                                 tt       ss_hot   ss_cold  ff_hot   Limit
 ====================================== ======== ======== ======== ======== ========
-Conversion gain (dB)                   13.61    12.87    14.51    12.23    >= 12
-Gain from a supply ramp (dB)           13.57    12.73    14.44    12.21    >= 12
-IF -3 dB bandwidth (MHz)               87.1     70.5     77.0     102.0    >= 20
-Input P1dB (dBm)                       -11.86   -13.41   -13.78   -9.93    >= -12
-Divider ratio alpha                    0.567    0.578    0.579    0.554
-alpha Gm (mS)                          6.59     5.75     6.43     6.59
-Switching efficiency eta               0.701    0.641    0.720    0.678
-I_q, LO running (mA)                   0.857    0.698    0.725    1.026
-Mean quad source node (V)              0.389    0.384    0.379    0.393
-Clip ratio c at -12 dBm                0.82     0.87     0.95     0.69
-Lowest dp at -12 dBm (V)               0.299    0.296    0.285    0.309
-Least on-switch Vds at -12 dBm (V)     0.153    0.122    0.054    0.284
-Lowest quad output at -12 dBm (V)      0.506    0.484    0.408    0.650
-Least MPL Vsd at -12 dBm (V)           0.167    0.162    0.110    0.280
-Lowest follower output at -12 dBm (V)  0.508    0.509    0.341    0.705
-I_q settled within 1% (ns)             238      418      378      213
-Loop phase margin (deg)                66.9     69.5     68.9     66.6
-Loop crossover (MHz)                   10.7     7.6      9.6      11.5
+Conversion gain (dB)                   13.66    12.59    14.48    12.58    >= 12
+Gain from a supply ramp (dB)           13.61    12.42    14.41    12.56    >= 12
+IF -3 dB bandwidth (MHz)               93.3     76.1     83.2     107.7    >= 20
+Input P1dB (dBm)                       -11.45   -11.95   -13.19   -9.90    >= -12
+Divider ratio alpha                    0.567    0.580    0.581    0.551
+alpha Gm (mS)                          6.60     5.62     6.47     6.70
+Switching efficiency eta               0.694    0.626    0.704    0.687
+I_q, LO running (mA)                   0.738    0.597    0.621    0.888
+Mean quad source node (V)              0.360    0.357    0.351    0.363
+Clip ratio c at -12 dBm                0.96     1.00     1.12     0.80
+Lowest dp at -12 dBm (V)               0.273    0.275    0.262    0.281
+Least on-switch Vds at -12 dBm (V)     0.168    0.155    0.082    0.313
+Lowest quad output at -12 dBm (V)      0.512    0.494    0.408    0.662
+Least MPL Vsd at -12 dBm (V)           0.119    0.120    0.069    0.221
+Lowest follower output at -12 dBm (V)  0.518    0.521    0.343    0.718
+I_q settled within 1% (ns)             334      433      391      290
+Loop phase margin (deg)                65.2     68.8     66.4     64.1
+Loop crossover (MHz)                   10.5     7.3      9.7      11.5
 ====================================== ======== ======== ======== ======== ========
 
-The supply current is 5.91 mA at tt (extracted, supply testbench). At ff_hot's process, temperature and
-passives with a 1.62 V supply the gain is 11.70 dB (extracted, gain testbench, the project row
-conversion_gain_fast_low_supply), below 12 dB.
+The supply current is 5.86 mA at tt (extracted, supply testbench). At ff_hot's process, temperature
+and passives with a 1.62 V supply the gain is 12.06 dB (extracted, gain testbench, the project row
+conversion_gain_fast_low_supply).
 
-The 1.62 V corners compress early because the gain there is above the plan's window. The gain spreads over
-the corners with RL's resistor corner and with the switching efficiency's temperature, and ff_hot must
-still hold 12 dB. At ss_cold the on switches keep only 54 mV at the trough of the swing and MPL 110 mV at
-the crest. The design notes give the causes, three attempts and the bound.
+The slow, cold corner compresses early because its gain is 14.48 dB, 2.4 dB above the fast, hot
+corner at 1.62 V. The gain spreads over the corners with RL's resistor corner and temperature and with the
+switching efficiency's temperature, and the fast, hot corner must still hold 12 dB at 1.62 V. At ss_cold
+the on switches keep only 82 mV at the trough of the swing and MPL 69 mV at the crest. The design
+notes give the causes, four attempts and the bound.
 
 .. image:: compression.png
 
@@ -130,10 +132,10 @@ ifp - ifn into the 2 pF loads, with the quad held switched (extracted).
 Mismatch
 --------
 
-Over 30 fixed-seed mismatch samples at tt (extracted), the IF offset with the LO running spans -19.0 to
-18.3 mV at 3 sigma, the mean quad current of the two sides spreads by 1.03% (sigma over mean), and the
-split between the sides by 0.51% of I_q (sigma). The common-mode loop holds the mean, and the degenerated
-bleed and M1 pairs hold the split. The gain of 30 samples at ss_hot is 12.69 dB or more.
+Over 30 fixed-seed mismatch samples at tt (extracted), the IF offset with the LO running spans -14.9 to
+15.3 mV at 3 sigma, the mean quad current of the two sides spreads by 1.05% (sigma over mean), and the
+split between the sides by 0.49% of I_q (sigma). The common-mode loop holds the mean, and the degenerated
+bleed and M1 pairs hold the split. The gain of 30 samples at ss_hot is 12.47 dB or more.
 
 Noise
 -----
@@ -143,7 +145,7 @@ ngspice has no periodic noise analysis and its devices are silent in a transient
 bleed terms are taken at 2.44 GHz and referred through the held path's own gain with both sidebands
 counted. The quad, load, MPL, buffer and bias terms are taken at 100 kHz and referred through the
 conversion gain that the noise testbench measures itself. The source's own noise is excluded. The total
-is 7.03 nV/rtHz at tt (extracted), against at most 10.
+is 7.17 nV/rtHz at tt (extracted), against at most 10.
 
 .. image:: noise.png
 
@@ -193,26 +195,26 @@ These are the parameters at each corner (model bench, extracted block runs, CI r
 =====================================  ========  ========  ========  ========
 Parameter                              tt        ss_hot    ss_cold   ff_hot
 =====================================  ========  ========  ========  ========
-alpha, divider ratio                   0.568     0.579     0.580     0.555
-gm, delivered at the drain ports (mS)  11.20     9.34      10.75     11.48
-g3, third-order term (mA/V^3)          -17.8     -17.0     -19.5     -15.9
-c_rf, RF pin capacitance (fF)          287       314       313       263
-g_rf, RF pin conductance (uS)          183       191       171       190
-iq, quad current a side (mA)           0.856     0.698     0.723     1.024
-i_clip, clip rounding (uA)             42.8      34.9      36.1      51.2
-tau, source-node pole at iq (ps)       5.8       20.6      17.7      0.0
-c_lo, LO pin capacitance (fF)          278       277       275       280
-g_lo, LO pin conductance (uS)          74        63        54        95
-k_lo, LO at the gates over the pins    0.936     0.943     0.944     0.928
-v_x, commutation width (mV)            161.6     173.2     136.5     143.2
-rl, load resistance (ohm)              1618      1914      1845      1334
-i_load, load current source (mA)       0.399     0.354     0.366     0.411
-c_out, output capacitance (fF)         1131      1185      1121      1172
-v_floor, floor level (V)               0.088     0.097     0.071     0.096
-w_floor, floor width (V)               0.200     0.196     0.175     0.233
-w_ceil, ceiling width (V)              0.110     0.113     0.094     0.125
-a_buf, follower gain                   0.840     0.827     0.843     0.837
-v_shift, follower level shift (V)      -0.072    -0.101    0.013     -0.148
+alpha, divider ratio                   0.569     0.581     0.582     0.552
+gm, delivered at the drain ports (mS)  11.23     9.02      10.73     11.79
+g3, third-order term (mA/V^3)          -22.8     -18.4     -23.2     -24.8
+c_rf, RF pin capacitance (fF)          287       312       311       265
+g_rf, RF pin conductance (uS)          195       204       182       203
+iq, quad current a side (mA)           0.736     0.596     0.620     0.887
+i_clip, clip rounding (uA)             36.8      29.8      31.0      44.3
+tau, source-node pole at iq (ps)       22.0      26.4      24.2      13.8
+c_lo, LO pin capacitance (fF)          369       369       365       373
+g_lo, LO pin conductance (uS)          46        43        22        70
+k_lo, LO at the gates over the pins    0.913     0.922     0.923     0.901
+v_x, commutation width (mV)            143.1     153.7     120.5     166.9
+rl, load resistance (ohm)              1701      1947      1888      1477
+i_load, load current source (mA)       0.325     0.277     0.290     0.360
+c_out, output capacitance (fF)         1003      1076      1014      1001
+v_floor, floor level (V)               0.066     0.063     0.042     0.087
+w_floor, floor width (V)               0.181     0.196     0.170     0.195
+w_ceil, ceiling width (V)              0.088     0.092     0.075     0.100
+a_buf, follower gain                   0.840     0.826     0.843     0.836
+v_shift, follower level shift (V)      -0.073    -0.102    0.013     -0.149
 =====================================  ========  ========  ========  ========
 
 The model is held to the extracted transistors on two figures, in the same CI run:
@@ -220,13 +222,16 @@ The model is held to the extracted transistors on two figures, in the same CI ru
 ====================================== ======== ======== ======== ======== ========
 Figure                                 tt       ss_hot   ss_cold  ff_hot   Limit
 ====================================== ======== ======== ======== ======== ========
-Conversion gain, model (dB)            13.96    13.31    14.95    12.47
-Model less transistors, gain (dB)      +0.35    +0.44    +0.44    +0.25    +-1
-Input P1dB, model (dBm)                -11.30   -13.03   -13.46   -9.17
-Model less transistors, P1dB (dB)      +0.56    +0.38    +0.33    +0.76    +-1
+Conversion gain, model (dB)            14.12    13.12    15.02    12.99
+Model less transistors, gain (dB)      +0.46    +0.54    +0.53    +0.41    +-1
+Input P1dB, model (dBm)                -11.84   -12.93   -13.78   -9.81
+Model less transistors, P1dB (dB)      -0.39    -0.98    -0.59    +0.09    +-1
 ====================================== ======== ======== ======== ======== ========
 
-The model is optimistic by 0.2 to 0.8 dB in compression, so read its linearity records with that margin.
+The model compresses 0.39 to 0.98 dB earlier than the transistors at tt and the 1.62 V corners and
+agrees within 0.1 dB at ff_hot, because it clips each side's quad current where the transistors' source
+node stores the excess (design notes). Its linearity records are therefore on the pessimistic side, and
+its margin against the row at ss_hot is 0.02 dB.
 
 Records on the model
 --------------------
@@ -237,23 +242,25 @@ The results are in ``doc/records/`` and below (model, tt, 1.8 V). Every record r
 =================================================  ===================================================
 Record                                             Result
 =================================================  ===================================================
-Gain against LO, 0.4 to 1.6 V peak-to-peak         11.57, 13.24, 13.96, 14.30, 14.48, 14.58, 14.64 dB
+Gain against LO, 0.4 to 1.6 V peak-to-peak         11.99, 13.50, 14.12, 14.41, 14.56, 14.64, 14.69 dB
 differential at the source (RF -40 dBm)            at 0.4, 0.6, 0.8, 1.0, 1.2, 1.4, 1.6 V
-Input P1dB against RF frequency, LO 5 MHz below    -11.31, -11.31, -11.31, -11.30, -11.30 dBm
+Input P1dB against RF frequency, LO 5 MHz below    -11.85, -11.85, -11.85, -11.86, -11.86 dBm
                                                    at 2.40, 2.42, 2.44, 2.46, 2.48 GHz
-IIP3, two tones at 2.445 and 2.446 GHz, LO         +3.00, +2.83, +2.21 dBm extrapolated from tones of
+IIP3, two tones at 2.445 and 2.446 GHz, LO         +0.41, +0.33, +0.03 dBm extrapolated from tones of
 2.44 GHz, IF 5 and 6 MHz                           -35, -30 and -25 dBm each
 =================================================  ===================================================
 
 The model has no element that varies across the band other than its pin admittances and its pole, so its
-P1dB is flat over frequency. The IIP3 lies about 14 dB above the P1dB because the compression is set by
+P1dB is flat over frequency. The IIP3 lies about 12 dB above the P1dB because the compression is set by
 the output headroom and the clip rather than by the smooth third-order term. The model was checked
 against the transistors at 2.445 GHz only.
 
 Open items
 ----------
 
-The input compression point misses -12 dBm at ss_hot and ss_cold, and the gain misses 12 dB at ff_hot's
-process with a 1.62 V supply. Both stand in ``signoff/pending`` with their reasons, and both need the
-smaller gain spread named in the design notes. The bias block takes about 0.05 mA more than its budget,
-and the supply current at tt is 5.91 mA against 6.
+The input compression point misses -12 dBm at ss_cold, and the gain misses 12 dB at the slow process and
+85 C with low resistors and capacitors, a crossing that the locked corners do not reach. Both stand in
+``signoff/pending`` with their reasons, and both need the smaller gain spread that the design notes
+discuss. The model's compression agrees with the transistors' only while the clip ratio at -12 dBm stays
+near 1 or below (design notes), and its margin at ss_hot is small. The bias block takes about 0.02 mA
+more than its budget, and the supply current at tt is 5.86 mA against 6.

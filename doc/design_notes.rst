@@ -188,7 +188,8 @@ swings and MPL's saturation (about 0.19 V). On 1.62 V that leaves at most 0.50 V
 holds up to G of 13.0 dB. At ss_cold the gain is 14.8 dB, because the gain spread over the corners is
 2.7 dB (gain spread, above) and ff_hot must hold 12 dB, so the swing needed is 0.64 V and P1dB falls about
 2 dB short, as measured. Meeting -12 dBm at 1.62 V needs the spread under about 1 dB, which this bias
-cannot give (a constant-gm bias is the candidate), so the row stays pending at ss_hot and ss_cold.
+cannot give. Revision 3 below shows why a constant-gm bias does not give it either, and takes a fourth
+attempt that meets the row at ss_hot.
 
 
 Model parameters from block runs
@@ -287,8 +288,210 @@ x_ff_cold_hv_high  ff, 1.98 V, -40 C,    0.593     36.6      92.6         14.93 
 
 Every block row holds. The conversion gain misses 12 dB at x_ff_hot_lv, which is ff_hot at 1.62 V:
 M1's Gm falls 0.23 dB with dp 12 mV lower, the switching efficiency 0.16 dB and the follower 0.15 dB. The
-case is kept as the project row conversion_gain_fast_low_supply (ff_hot at 1.62 V) and stands in the
-pending list, because the levers that lift this corner lift every corner and deepen the input_p1db miss at
-1.62 V. The smaller gain spread named under input compression at 1.62 V is the fix for both. The supply
+case is kept as the project row conversion_gain_fast_low_supply (ff_hot at 1.62 V), which revision 3
+meets (below). The supply
 current exceeds 6 mA at the three crossings with low resistors, because iref follows 1/R of res_high_po;
 supply_current binds at tt only. Compression, noise, offset and the loop were not run at the crossings.
+
+Revision 3
+==========
+
+Revision 3 resizes M1, the switches and the load current sources and lowers the quad gate level, so that
+the gain spreads less over the corners and the 1.62 V corners compress later. The entries below are the
+failures and findings met on the way. Figures are from one-corner runs of the sign-off testbenches
+(``signoff sim signoff/islbleed.toml BENCH --corner C``), on the schematic where ``--schematic`` is named
+and on the extracted core otherwise, on trial copies of the cells with the change named.
+
+Constant-gm bias for M1
+-----------------------
+
+Revision 2 named a constant-gm bias for M1 as the way to a smaller gain spread. It was checked before it
+was designed, and it cannot work with this transconductor. A DC sweep of one M1 side (the revision 2
+device, W 120 um L 0.15 on its five Rs units, drain at 0.45 V, at each corner's models and temperature)
+gives a transconductance that rises only as the 0.23 to 0.34 power of the drain current near 2.25 mA,
+because the short channel is near velocity saturation and Rs takes part of 1/Gm. RL, read through the
+kit's res_high_po model at 1 mA, is 1943 ohm at tt, 2271 at ss_hot, 2143 at ss_cold and 1717 at ff_hot.
+Holding Gm times RL at its tt value would need M1 at about 0.53 times its current at ss_hot and 1.44
+times at ff_hot. At ss_hot that leaves about 1.0 mA a side against a quad current of 0.7 mA, so the bleed
+would carry a third of M1's current instead of two thirds and the loop's range would not reach. The bias
+was therefore not built.
+
+The extracted gain testbench splits the revision 2 spread as below (alpha Gm and eta as the gain
+testbench prints them, RL as above, fast low supply being ff_hot with 1.62 V):
+
+=====================  ======  ======  =======  ======  ===================
+Figure                 tt      ss_hot  ss_cold  ff_hot  ff_hot at 1.62 V
+=====================  ======  ======  =======  ======  ===================
+Gain (dB)              13.61   12.87   14.51    12.23   11.70
+alpha Gm (mS)          6.59    5.75    6.43     6.59    6.42
+eta                    0.701   0.641   0.720    0.678   0.666
+RL (ohm)               1943    2271    2143     1717    1717
+=====================  ======  ======  =======  ======  ===================
+
+Between ss_cold and ff_hot at 1.62 V, RL accounts for 1.9 dB and eta for 0.7 dB, while alpha Gm is the
+same. RL is the kit's resistor, and its corner and temperature coefficient are not something that a
+bias can follow with a transconductance that moves as weakly as this one.
+
+Compression at 1.62 V by mechanism
+----------------------------------
+
+The model reproduces the transistors' P1dB at the 1.62 V corners to within 0.6 dB, so its terms were
+removed one at a time to see which sets the 1 dB point. The cards are those that the model bench fitted
+on the extracted revision 2 core at each corner, and each case ran the model at the p1db levels on a
+copy of the card:
+
+======================================================  ===============  ===============
+Model card                                              ss_hot P1dB      ss_cold P1dB
+======================================================  ===============  ===============
+As fitted                                               -12.80 dBm       -13.18 dBm
+Transconductor made linear                              -12.51           -12.92
+Source-node pole removed                                -12.66           -13.07
+Quad current 1.25 times, load source raised with it     -12.90           -13.29
+Floor removed                                           -11.01           -11.75
+Ceiling removed                                         -11.99           -12.28
+Floor and ceiling removed                               -9.91            -10.59
+Floor and ceiling widths 0.7 times                      -11.50           -12.11
+Gm 1 dB lower                                           -11.88           -12.22
+======================================================  ===============  ===============
+
+The output headroom sets the compression, the floor below the output (the on switch and M1 leaving
+saturation) more than the load source's ceiling. The clip ratio does not: more quad current leaves P1dB
+where it was, and so did 13% more quad current in the transistors (vbl line 80 to 100 uA, p1db
+testbench, schematic, no change at either corner). The fixes must therefore lower the floor or the
+ceiling, or lower the gain at the 1.62 V corners without lowering it at ff_hot with 1.62 V.
+
+Fourth attempt
+--------------
+
+Each change below was run alone and in combination with the p1db testbench at ss_hot and ss_cold and the
+gain testbench at tt and ff_hot, which also runs ff_hot at 1.62 V, all on the schematic. The schematic
+reads the gain 0.3 to 0.5 dB above the extracted core and P1dB 0.3 to 0.4 dB below it at these corners.
+
+================================================  ======  =======  ======  =======  ======
+Change (schematic)                                ss_hot  ss_cold  ss_hot  ss_cold  ff_hot
+                                                  P1dB    P1dB     gain    gain     1.62 V
+                                                  (dBm)   (dBm)    (dB)    (dB)     gain
+================================================  ======  =======  ======  =======  ======
+Revision 2                                        -13.82  -14.05   13.35   14.88    11.97
+a. M1 L 0.15 to 0.18 (W 130), Ca 0.31 to 0.27 pF  -13.82  -14.24   13.29   15.08    12.50
+b. Switches W 64 to 96                            -13.68  -13.99   13.41   14.86    12.29
+c. Quad gate level 40 mV lower                    -13.32  -13.67   13.18   14.78    11.84
+d. MPL L 2 to 1 (W 960)                           -13.60  -13.87   13.25   14.79    11.87
+e. Loop reference 44 mV higher                    -13.67  -13.97   13.40   14.90    12.03
+Quad current 13% higher (vbl line 80 to 100 uA)   -13.82  -14.04   13.25   14.84    11.81
+a, b, c, d                                        -12.78  -13.60   13.07   14.86    12.39
+a, b, c, d, e                                     -12.69  -13.59   13.10   14.87    12.43
+a, b (W 128), c, d, e                             -12.38  -13.44   12.96   14.73    12.37
+a, b, c, e, MPL W 720 L 1                         -12.90  -13.74   13.12   14.92    12.45
+As above, Ca 0.29 pF                              -12.69  -13.59   12.97   14.76    12.30
+As above, vbl line 80 to 64 uA                    -12.57  -13.53   13.00   14.76    12.39
+f. As above, RL 1.6% longer                       -12.71  -13.63   13.10   14.87    12.50
+f, loop reference 44 mV higher                    -12.84  -13.76   13.12   14.88    12.51
+f, quad gate level 20 mV lower                    -12.42  -13.48   12.98   14.80    12.34
+f, switches W 128                                 -12.40  -13.49   12.94   14.73    12.40
+f, vbl line 52 uA                                 -12.67  -13.63   13.11   14.86    12.54
+f, vbl line 52 uA, quad gate level 10 mV lower    -12.52  -13.54   13.05   14.83    12.47
+f, quad gate level 10 mV lower: revision 3        -12.57  -13.55   13.04   14.84    12.42
+================================================  ======  =======  ======  =======  ======
+
+Changes a and b lift ff_hot at 1.62 V by 0.3 to 0.5 dB and the slow corners by 0.2 dB or less. M1's
+drain conductance at dp takes part of the RF current that the switches should carry, and it is largest
+at the fast corners: 3.9 mS at ff_hot against 2.0 and 2.1 mS at ss_hot and ss_cold, beside 9.5 to 12.8 mS
+of switch transconductance (revision 2, operating point of the gain and p1db testbenches' decks with the
+LO at rest, schematic). L 0.18 takes about a fifth off it at the same drain voltage (2.64 to 2.16 mS at
+tt), and wider switches present a lower impedance at dp. c, d and e lower the floor or raise the
+ceiling. Less quad current (the vbl line at 64 uA) lifts ff_hot at 1.62 V by 0.09 dB and P1dB by about 0.1 dB.
+52 uA lifts both a little more, but the model's compression no longer follows the transistors there
+(model compression with the clip ratio above 1, below).
+
+MPL is drawn at W 720 L 1 (15 um fingers) instead of W 960 L 1, which costs 0.2 dB of P1dB at ss_hot and
+keeps the capacitance at the quad outputs below revision 2's. Switches of W 128 gave the best P1dB but add
+about a quarter to the switch capacitance at the outputs. Ca first went to 0.27 pF with M1's larger
+gate, which put the extracted divider at 0.606 at ss_hot, above the 0.60 of its row (gm_stage
+configuration), so it is 0.29 pF. That cost 0.15 dB of gain at every corner, which the lower load source
+current and the longer RL give back at ff_hot with 1.62 V. The last 10 mV off the quad gate level buys
+0.14 dB of P1dB at ss_hot for 0.08 dB of gain at ff_hot with 1.62 V (0.12 and 0.07 dB on the extracted
+core). A loop reference higher still lowers
+P1dB, because MPL's margin at the crest then binds. Switches of W 128 or a quad gate level 20 mV lower
+would each add about 0.3 dB at ss_hot but take 0.1 to 0.16 dB of the fast corner's gain, whose margin on
+the extracted core is 0.06 dB.
+
+Revision 3 on the extracted core
+--------------------------------
+
+In the clean-clone CI run named in the README, revision 3 holds every row of the specification except
+input_p1db at ss_cold. Against the revision 2 run (extracted, the same testbenches):
+
+=====================================  ==============  ==============  ==============  ==============
+Figure (revision 2, revision 3)        tt              ss_hot          ss_cold         ff_hot
+=====================================  ==============  ==============  ==============  ==============
+Conversion gain (dB)                   13.61, 13.66    12.87, 12.59    14.51, 14.48    12.23, 12.58
+Input P1dB (dBm)                       -11.86, -11.45  -13.41, -11.95  -13.78, -13.19  -9.93, -9.90
+Gain at 1.62 V (dB)                                                                    11.70, 12.06
+=====================================  ==============  ==============  ==============  ==============
+
+The gain now spreads by 2.4 dB over the corners at 1.62 V (12.06 to 14.48 dB) instead of 2.8 dB, and
+the drawn blocks' own rows hold: the divider spans 0.573 to 0.595 against its 0.55 to 0.60 window and
+the quad's load pole, at 91.1 MHz at ss_hot, has 11.1 MHz of margin instead of 2.8.
+
+What is left at ss_cold
+-----------------------
+
+At ss_cold the gain is 14.48 dB, 2.4 dB above ff_hot at 1.62 V, and P1dB is -13.19 dBm. By the
+model (Gm 1 dB lower, above), P1dB would reach -12 dBm with about 1.2 dB less gain at ss_cold, so the
+spread between the two 1.62 V corners must shrink from 2.4 to about 1.2 dB. RL's resistor corner and
+temperature coefficient account for 1.9 dB of it and the switching efficiency's temperature for most of
+the rest. The loads are res_high_po by the specification. A share of M1's current that rises with
+temperature was estimated from the M1 sweep above: to take 1.2 dB off ss_cold through a transconductance
+that goes as the 0.23 power of the current, M1 would have to run at about 0.55 of its current at -40 C,
+and the same share would raise the gain at ss_hot, where the row is now met with 0.05 dB to spare. No
+lever of bias or sizing that this work found closes the row at ss_cold, so input_p1db stays pending
+there after four recorded attempts.
+
+Crossed corners on revision 3
+-----------------------------
+
+The gain testbench was run again at the five crossings on the extracted revision 3 core, as
+``signoff sim CONFIG gain --corner C --samples 0`` on a scratch copy of the configuration with the
+crossings added. At each crossing it also runs the supply at 1.62 V, because of the row
+conversion_gain_fast_low_supply.
+
+=================  ==============================  ===============  ===============
+Crossing           Process, temperature, passives  Gain at its      Gain at 1.62 V
+                                                   supply (dB)      (dB)
+=================  ==============================  ===============  ===============
+x_ss_cold_low      ss, -40 C, low                  13.51 (1.62 V)   13.51
+x_ff_hot_lv        ff, 85 C, low                   12.06 (1.62 V)   12.06
+x_ff_hot_lv_high   ff, 85 C, high                  13.15 (1.62 V)   13.15
+x_ss_hot_hv_low    ss, 85 C, low                   11.93 (1.98 V)   11.42
+x_ff_cold_hv_high  ff, -40 C, high                 15.60 (1.98 V)   15.08
+=================  ==============================  ===============  ===============
+
+The slow, hot corner with low resistors and capacitors misses 12 dB, by 0.07 dB at 1.98 V (12.16 dB in
+revision 2) and by 0.58 dB at 1.62 V, which was not run on revision 2. There RL is at its low corner,
+the switching efficiency is at its hot value (0.65 at 1.62 V) and M1 is slow, and revision 3 took about
+0.3 dB off the slow, hot corners. The locked corners pair the slow process with high resistors. A row can take
+a locked corner to another supply or temperature but not to other passives, and a further corner in the
+configuration would bring every row of the specification with it, so the case is listed in
+``signoff/pending`` under a project key instead of a row. Lifting it by 0.6 dB would cost
+about as much P1dB at ss_hot, where input_p1db is met by 0.05 dB, so it waits for the smaller gain
+spread that ss_cold also needs.
+
+Model compression with the clip ratio above 1
+---------------------------------------------
+
+With the load sources first set at 52 uA, the quad current fell to 0.54 mA a side at ss_hot and the clip
+ratio at -12 dBm rose to 1.12. The transistors held P1dB at -11.92 dBm there, but the model compressed
+1.58 dB earlier and missed the model_p1db row (clean-clone CI run of fd8347e). The model clips each
+side's quad current at zero, rounded over I_q/20, ahead of its source-node pole. In the transistors the
+source node stores the excess of the bleed over M1 while the switches of that side are off, and M1's
+output conductance takes part of it, so the side's current is not cut the way the model cuts it. A model
+run on that card with the quad current 1.25 times its fitted value moved the model's P1dB by 0.7 dB,
+while 13% more quad current in the transistors had left their P1dB unchanged (fourth attempt, above).
+The load sources are back at 64 uA with the quad gate level 10 mV lower than in the row f above, which is
+revision 3. There the clip ratio at ss_hot is 1.00, the transistors' P1dB is -11.95 dBm and the model's
+-12.93, 0.98 dB lower and inside the model_p1db row by 0.02 dB (``signoff sim signoff/islbleed.toml
+model_p1db --corner ss_hot``, extracted core). With the gate level of row f alone the model was 1.00 dB
+low and the transistors missed -12 dBm at ss_hot (-12.07 dBm). A clip that stores the excess on the source
+node, with its width taken from a block run at the RF, would let the model follow the transistors at a
+clip ratio above 1. It was not written in this revision.

@@ -14,8 +14,8 @@ simulations of the extracted core at each corner and is held to the transistors 
 input compression. It runs the records that are too long for CI.
 
 Only `SIGNOFF PASS`, the last line of a `signoff run`, means signed off. This revision is not signed
-off: the models configuration ends in `SIGNOFF OPEN`, with the open items in `signoff/pending`, and the
-release run ends in `SIGNOFF FAIL`.
+off: the models configuration ends in `SIGNOFF OPEN`, with the open items in `signoff/pending`, and it
+cannot pass the release bars while input_p1db stands at ss_cold.
 
 ```
  rfp,rfn ──Cc──┬─ gm_stage ─ dp,dn ─┬─ quad ─ outp,outn ─┬─ if_buffer ─ ifp,ifn ── 2 pF each
@@ -29,33 +29,31 @@ release run ends in `SIGNOFF FAIL`.
 ## Results
 
 Every figure below is from `signoff run signoff/islbleed.toml` in the clean-clone CI run of commit
-b8e2517 (`.ci/run`, wall time in the table under Setting up). A second clean-clone CI run, of commit
-42a673d, whose changes are documents and a restructuring of the model's fitting code, gave the same
-table and model figures, and so did a third, of commit f0942a5, which adds a check on the pin
-admittances that the model bench reads. Later commits change only documents. gm_stage, bleed and quad are simulated from their
-extracted layouts (capacitance only) and the IF buffer and bias block from their schematics. signoff's own
-table labels such mixed runs "on the schematic"; its netlists folder shows the three drawn blocks as
-extracted. Gain and compression are taken with RF at 2.445 GHz and a 2.44 GHz LO, giving a 5 MHz IF, and
-are referred to the differential voltage at the RF pins.
+81c0575 (`.ci/run`, wall time in the table under Setting up), which is revision 3 of the design. Later
+commits change only documents. gm_stage, bleed and quad are simulated from their extracted layouts
+(capacitance only) and the IF buffer and bias block from their schematics. signoff's own table labels
+such mixed runs "on the schematic"; its netlists folder shows the three drawn blocks as extracted. Gain
+and compression are taken with RF at 2.445 GHz and a 2.44 GHz LO, giving a 5 MHz IF, and are referred to
+the differential voltage at the RF pins.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| function_typical, gain from a supply ramp (dB) | ≥ 12 | 13.57 |  |  |  | met |
-| function, gain from a supply ramp (dB) | ≥ 12 | 13.57 | 12.73 | 14.44 | 12.21 | met |
-| conversion_gain (dB) | ≥ 12 | 13.61 | 12.87 | 14.51 | 12.23 | met |
-| if_bandwidth (MHz) | ≥ 20 | 87.1 | 70.5 | 77.0 | 102.0 | met |
-| input_p1db (dBm) | ≥ −12 | -11.86 | -13.41 | -13.78 | -9.93 | met at tt and ff_hot; missed at the 1.62 V corners, pending |
-| input_noise, estimate (nV/√Hz) | ≤ 10 | 7.03 |  |  |  | met |
-| input_noise_stretch, estimate (nV/√Hz) | ≤ 6 | 7.03 |  |  |  | missed (stretch) |
-| supply_current (mA) | ≤ 6 | 5.91 |  |  |  | met |
-| loop_stability, phase margin (deg) | ≥ 45 | 66.9 | 69.5 | 68.9 | 66.6 | met |
-| if_offset, 3σ span of 30 samples at tt (mV) | ±30 | -18.97 to 18.28 | | | | met |
-| model_gain, model less transistors (dB) | ±1 | +0.35 | +0.44 | +0.44 | +0.25 | met |
-| quad_current_mismatch, σ/mean of I_q over 30 samples | ≤ 0.02 | 0.0103 | | | | met |
-| quad_current_split, σ of (I_qp − I_qn)/I_q over 30 samples | ≤ 0.02 | 0.0051 | | | | met |
-| conversion_gain_mismatch, worst of 30 samples (dB) | ≥ 12 | | 12.69 | | | met |
-| conversion_gain_fast_low_supply, ff_hot at 1.62 V (dB) | ≥ 12 | | | | 11.70 | missed, pending |
-| model_p1db, model less transistors (dB) | ±1 | +0.56 | +0.38 | +0.33 | +0.76 | met |
+| function_typical, gain from a supply ramp (dB) | ≥ 12 | 13.61 |  |  |  | met |
+| function, gain from a supply ramp (dB) | ≥ 12 | 13.61 | 12.42 | 14.41 | 12.56 | met |
+| conversion_gain (dB) | ≥ 12 | 13.66 | 12.59 | 14.48 | 12.58 | met |
+| if_bandwidth (MHz) | ≥ 20 | 93.3 | 76.1 | 83.2 | 107.7 | met |
+| input_p1db (dBm) | ≥ −12 | -11.45 | -11.95 | -13.19 | -9.90 | met at tt, ss_hot and ff_hot; missed at ss_cold, pending |
+| input_noise, estimate (nV/√Hz) | ≤ 10 | 7.17 |  |  |  | met |
+| input_noise_stretch, estimate (nV/√Hz) | ≤ 6 | 7.17 |  |  |  | missed (stretch) |
+| supply_current (mA) | ≤ 6 | 5.86 |  |  |  | met |
+| loop_stability, phase margin (deg) | ≥ 45 | 65.2 | 68.8 | 66.4 | 64.1 | met |
+| if_offset, 3σ span of 30 samples at tt (mV) | ±30 | -14.90 to 15.25 |  |  |  | met |
+| model_gain, model less transistors (dB) | ±1 | +0.46 | +0.54 | +0.53 | +0.41 | met |
+| quad_current_mismatch, σ/mean of I_q over 30 samples | ≤ 0.02 | 0.0105 |  |  |  | met |
+| quad_current_split, σ of (I_qp − I_qn)/I_q over 30 samples | ≤ 0.02 | 0.0049 |  |  |  | met |
+| conversion_gain_mismatch, worst of 30 samples (dB) | ≥ 12 |  | 12.47 |  |  | met |
+| conversion_gain_fast_low_supply, ff_hot at 1.62 V (dB) | ≥ 12 |  |  |  | 12.06 | met |
+| model_p1db, model less transistors (dB) | ±1 | -0.39 | -0.98 | -0.59 | +0.09 | met |
 
 The corners are tt (1.8 V, 27 °C), ss_hot (1.62 V, 85 °C, res and cap high), ss_cold (1.62 V, −40 °C,
 res and cap high) and ff_hot (1.98 V, 85 °C, res and cap low). The noise figure is an estimate from
@@ -68,17 +66,17 @@ transistors', which must hold before the model's linearity records are published
 
 ## Still pending
 
-`signoff/pending` lists two rows, and CI prints it:
+`signoff/pending` lists one row of the specification and one project item, and CI prints it:
 
-- **input_p1db at ss_hot and ss_cold.** The gain spreads by 2.3 dB over the four corners, against
-  1.0 dB in the plan, and sits above the 12.0 to 12.8 dB window at the 1.62 V corners. At that gain the
-  1.62 V stack (M1's floor, the switches' margin, two output swings and the load source's saturation)
-  is short. The design notes give the causes, three recorded attempts and the headroom bound.
-- **conversion_gain_fast_low_supply.** At ff_hot's process, temperature and passives with a 1.62 V
-  supply the gain is 11.70 dB. This crossing was found by running each block's shortest testbench at
-  crossings outside CI (design notes, crossed corners). Lifting the gain there lifts every corner and
-  deepens the compression miss, so both rows wait for a smaller gain spread (a constant-gm bias for M1 is
-  the candidate).
+- **input_p1db at ss_cold.** P1dB is -13.19 dBm there. The gain at ss_cold is 2.4 dB above the
+  fast, hot corner at 1.62 V, and at that gain the 1.62 V stack (M1's floor, the switches' margin, two
+  output swings and the load source's saturation) is short. Revision 3 meets the row at ss_hot and
+  lifts P1dB at ss_cold by 0.6 dB. The design notes give the causes, four recorded attempts,
+  the compression by mechanism and why a constant-gm bias cannot narrow the spread.
+- **crossing_slow_hot_low_passives.** At the slow process and 85 °C with low resistors and capacitors,
+  a crossing that the locked corners do not reach, the gain is 11.42 dB at 1.62 V and 11.93 dB at
+  1.98 V (gain testbench on the extracted core, run outside CI). It waits for the same smaller gain
+  spread.
 
 Each drawn block also passes its own configuration (`signoff/gm_stage.toml`, `signoff/bleed.toml`,
 `signoff/quad.toml`) with zero DRC errors in KLayout's and Magic's rules, an LVS match, and one row on
@@ -86,9 +84,9 @@ the extracted block alone at tt, ss_hot and ff_hot:
 
 | Block | Row | Limit | Worst | Area |
 |---|---|---|---|---|
-| gm_stage | gm_stage_divider, RF at the M1 gates over RF at the pins | 0.55 to 0.60 | 0.576 to 0.593 | 2748 µm² |
+| gm_stage | gm_stage_divider, RF at the M1 gates over RF at the pins | 0.55 to 0.60 | 0.573 to 0.595 | 2712 µm² |
 | bleed | bleed_drain_capacitance at one drain (fF) | ≤ 40 | 37.0 to 38.6 | 807 µm² |
-| quad | quad_load_pole with the quad held switched (MHz) | ≥ 80 | 82.8 to 110.5 | 15433 µm² |
+| quad | quad_load_pole with the quad held switched (MHz) | ≥ 80 | 91.1 to 127.2 | 14095 µm² |
 
 The quad's configuration also plants a layout slip, one switch's drains strapped to the wrong output
 (`tests/faults/quad_drain_swap.patch`), which its LVS catches. The models configuration plants a
@@ -98,17 +96,11 @@ model's block runs simulate the core and cannot see that slip, so model_gain cat
 
 ## Release run
 
-`signoff run CONFIG --release` applies the release bars, under which an open item fails. It was run on
-each configuration of commit b8e2517 in the clean clone of the CI run above, in 1858 s on 8 cores:
-
-| Configuration | Verdict | What failed |
-|---|---|---|
-| `signoff/islbleed.toml` | `SIGNOFF FAIL` (exit 1) | spec: input_p1db (ss_hot, ss_cold) and conversion_gain_fast_low_supply, the two pending rows; faults 2 of 2 passed |
-| `signoff/gm_stage.toml` | `SIGNOFF PASS` | nothing |
-| `signoff/bleed.toml` | `SIGNOFF PASS` | nothing |
-| `signoff/quad.toml` | `SIGNOFF PASS` | nothing |
-
-No release can be cut while those two rows stand, because neither is marked out of reach.
+`signoff run CONFIG --release` applies the release bars, under which an open item fails. It was last
+run on revision 2 (commit b8e2517), where the models configuration ended in `SIGNOFF FAIL` on its two
+pending rows and each drawn block's configuration in `SIGNOFF PASS`. It was not run on revision 3. With
+input_p1db still standing at ss_cold and not marked out of reach, the models configuration cannot pass
+the release bars, so no release can be cut.
 
 ![Gain against input level](doc/compression.png)
 
@@ -151,6 +143,8 @@ makes each transient about eight times as costly as on the schematic.
 | with the model and model compression benches, the LO fault and the fast low-supply row (the results above, b8e2517) | 1868 s, 68 s over the 30 minutes that CI aims at |
 | the same content, 42a673d | 2329 s, of which the models configuration's spec group took 1954 s against 1604 s in the run above |
 | the same figures, f0942a5 | 2471 s, of which the models configuration's spec group took 2087 s |
+| revision 3 with the load sources at 52 uA, fd8347e | 3519 s, failed on model_p1db at ss_hot (design notes); other simulations shared the machine for part of the run |
+| revision 3, 81c0575 (the results above) | 3553 s; the crossed-corner runs and `make records` shared the machine for part of the run |
 
 ## Pins
 
