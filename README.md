@@ -30,7 +30,7 @@ cannot pass the release bars while input_p1db stands at ss_cold.
 
 Every figure below is from `signoff run signoff/islbleed.toml` in the clean-clone CI run of commit
 81c0575 (`.ci/run`, wall time in the table under Setting up), which is revision 3 of the design. Later
-commits change only documents. gm_stage, bleed and quad are simulated from their extracted layouts
+commits change only documents, the model records and the wording of the pending list. gm_stage, bleed and quad are simulated from their extracted layouts
 (capacitance only) and the IF buffer and bias block from their schematics. signoff's own table labels
 such mixed runs "on the schematic"; its netlists folder shows the three drawn blocks as extracted. Gain
 and compression are taken with RF at 2.445 GHz and a 2.44 GHz LO, giving a 5 MHz IF, and are referred to
