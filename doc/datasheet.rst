@@ -69,8 +69,8 @@ bias        mirrors, M1 replica for vg, MPL replica for vbl, bleed replica for  
 ==========  ========================================================================  ====================
 
 The currents are from the schematic's operating point at tt with the LO at rest. With the LO running the
-quad current is 0.74 mA a side (extracted, tt). The bias block takes about 0.37 mA (the sum of its mirror
-currents), just above the 0.35 mA of its budget, because the vg line runs at about 100 uA for start-up
+quad current is 0.74 mA a side (extracted, tt). The bias block takes about 0.37 mA (an estimate that sums its
+mirror currents at their nominal ratios, not a simulated figure), just above the 0.35 mA of its budget, because the vg line runs at about 100 uA for start-up
 speed.
 
 The drawn blocks are shown below in the kit's layer colours. The M1 pair is interdigitated with dummies,

@@ -68,7 +68,7 @@ transistors', which must hold before the model's linearity records are published
 
 `signoff/pending` lists one row of the specification and one project item, and CI prints it:
 
-- **input_p1db at ss_cold.** P1dB is -13.19 dBm there. The gain at ss_cold is 2.4 dB above the
+- **input_p1db at ss_cold.** P1dB is -13.19 dBm there (extracted, the CI run above). The gain at ss_cold is 2.4 dB above the
   fast, hot corner at 1.62 V, and at that gain the 1.62 V stack (M1's floor, the switches' margin, two
   output swings and the load source's saturation) is short. Revision 3 meets the row at ss_hot and
   lifts P1dB at ss_cold by 0.6 dB. The design notes give the causes, four recorded attempts,
