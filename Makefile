@@ -9,9 +9,9 @@ LAYOUTS := gm_stage bleed quad
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv test demo blocks layout model records signoff check pending clean
+.PHONY: all venv test demo blocks layout extract model records signoff release check pending clean
 
-all: venv layout model
+all: venv layout extract model
 
 venv: $(VENV)/.installed
 
@@ -26,7 +26,7 @@ test: venv
 	$(PYTHON) -m pytest -q tests
 
 # main job on the typical corner
-demo: venv
+demo: venv layout extract
 	$(ACTIVATE) && signoff sim $(CONFIG) function --corner tt
 
 # one-corner block testbenches, run while designing
@@ -51,6 +51,18 @@ build/gds/%.gds: layout/%.tcl layout/draw.tcl
 		|| { tail -n 20 magic.log; exit 1; }
 	test -s $@ || { tail -n 20 build/layout/$*/magic.log; echo "no GDS written for $*"; exit 1; }
 
+# extracted netlists of the drawn blocks, capacitance only, with parallel fingers folded
+extract: $(LAYOUTS:%=build/extract/%.spice)
+
+build/extract/%.spice: build/gds/%.gds layout/extract.tcl islbleed/fold.py cells/%.spice
+	mkdir -p build/extract/$*
+	rm -f $@ build/extract/$*/$*.magic.spice
+	cd build/extract/$* && CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/extract.tcl > magic.log 2>&1 \
+		|| { tail -n 20 magic.log; exit 1; }
+	test -s build/extract/$*/$*.magic.spice || { tail -n 20 build/extract/$*/magic.log; echo "no extraction written for $*"; exit 1; }
+	PYTHONPATH=. python3 -m islbleed.fold build/extract/$*/$*.magic.spice cells/$*.spice > $@.part
+	mv $@.part $@
+
 # the Verilog-A model, compiled for ngspice
 model: build/model/islbleed.osdi
 
@@ -60,16 +72,22 @@ build/model/islbleed.osdi: model/islbleed.va
 
 # records too long for CI, on the model fitted by the model bench at the typical corner (1.8 V)
 RECORDS := build/records
-records: venv layout model
+records: venv layout extract model
 	rm -rf $(RECORDS)
 	$(ACTIVATE) && signoff sim $(CONFIG) model --corner tt --samples 0 --out $(RECORDS)/fit
 	$(ACTIVATE) && SIGNOFF_VDD=1.8 python benches/records.py $(RECORDS)/fit/spec/model/tt/islbleed_card.spice $(RECORDS)/tt
 	mkdir -p doc/records && cp $(RECORDS)/tt/*.csv doc/records/
 
 # every configuration in signoff/, whole
-signoff: venv layout model
+signoff: venv layout extract model
 	$(ACTIVATE) && status=0; for config in $(CONFIGS); do \
 		echo "signoff run $$config"; signoff run $$config || status=1; \
+	done; exit $$status
+
+# the release bars on every configuration, under which an open item fails
+release: venv layout extract model
+	$(ACTIVATE) && status=0; for config in $(CONFIGS); do \
+		echo "signoff run $$config --release"; signoff run $$config --release || status=1; \
 	done; exit $$status
 
 pending:
