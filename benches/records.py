@@ -1,19 +1,19 @@
-"""Records too long for CI, on the Verilog-A model: gain against LO amplitude, P1dB against RF frequency, IIP3.
+"""Records too long for CI: gain against LO amplitude, P1dB against RF frequency and IIP3 on the Verilog-A
+model, and IIP3 on the transistors beside the model's.
 
 usage: python benches/records.py CARD OUTDIR
 
 CARD is the model card that the model bench fitted at one corner (islbleed_card.spice in its run folder).
-Each record is written to OUTDIR as a CSV file whose first lines name this generator and the card, and
-its figures are printed. A record that cannot be measured prints why and makes the command exit 1
-after the other records have run.
+The transistors run on the kit header and cell netlist that signoff gave the model bench, which it leaves
+beside the card (header.spice and cells.spice). Each record is written to OUTDIR as a CSV file whose
+first lines name this generator and its source, and its figures are printed. A record that cannot be
+measured prints why and makes the command exit 1 after the other records have run.
 """
 
 import math
-import subprocess
+import resource
 import sys
 from pathlib import Path
-
-import numpy as np
 
 from islbleed import command, measure
 
@@ -27,6 +27,9 @@ RF_FREQUENCIES = [2.40e9, 2.42e9, 2.44e9, 2.46e9, 2.48e9]
 P1DB_LEVELS = [-40, -16, -14, -12, -10, -8, -6, -4]
 IIP3_LEVELS = [-35, -30, -25]
 TONE_SPACING = 1e6
+IIP3_WINDOW = 1.0 / TONE_SPACING
+IIP3_COLUMNS = ("tone_dbm", "fundamental_dbv", "im3_dbv", "iip3_dbm")
+AGREEMENT_DB = 1.0
 
 
 def deck(card, vdd, tones, lo_peak, f_lo, stop, name):
@@ -81,6 +84,90 @@ def gain_db(folder, card, vdd, dbm, lo_peak, f_rf, name):
     return measure.conversion_gain_db(time, output, pins, F_IF, f_rf, SETTLE, 1 / F_IF)
 
 
+def transistor_files(card_path):
+    """The kit header and cell netlist that signoff wrote for the model bench, in the card's folder."""
+    folder = Path(card_path).parent
+    files = folder / "header.spice", folder / "cells.spice"
+    for path in files:
+        if not path.is_file():
+            raise measure.MeasurementError(f"{path} is missing: the card's folder is not a model bench run")
+    return files
+
+
+def transistor_includes(header, netlist):
+    """Include lines of the whole mixer and the fixture, as command.includes writes them under signoff."""
+    return (f".include {header.resolve()}\n.include {netlist.resolve()}\n.include {ROOT}/cells/islbleed.spice\n"
+            f".include {ROOT}/benches/fixture.spice\n")
+
+
+def transistor_deck(includes, vdd, level, stop, name):
+    """The mixer in the fixture with two RF tones of level dBm each, the LO 0.8 V peak-to-peak differential."""
+    half = emf(level) / 2
+    return f"""\
+islbleed transistor record {name}
+{includes}
+.param arf={emf(level):.6g} alo=0.4
+
+* The second tone enters as a current into each pin, which beside the fixture's 50 ohm is the same as a
+* second EMF in series with the first. The fixture's sources carry one tone only.
+irf2p 0 rfp dc 0 sin(0 {half / 50:.6g} {F_LO + F_IF + TONE_SPACING:.8g})
+irf2n 0 rfn dc 0 sin(0 {-half / 50:.6g} {F_LO + F_IF + TONE_SPACING:.8g})
+
+{command.running_mixer(vdd)}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(ifp) v(ifn)
+tran 5p {stop:.6g} 0 20p
+wrdata {name}.txt v(ifp) v(ifn)
+.endc
+.end
+"""
+
+
+def simulate_transistors(folder, includes, vdd, level, name):
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    command.progress(f"{name} on the transistors")
+    command.run_deck(folder, name, transistor_deck(includes, vdd, level, SETTLE + IIP3_WINDOW, name))
+    done = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = done.ru_utime + done.ru_stime - used.ru_utime - used.ru_stime
+    command.progress(f"{name} done in {seconds:.0f} s of CPU")
+    data = measure.read_columns(folder / f"{name}.txt", ["v(ifp)", "v(ifn)"])
+    return data["time"], data["v(ifp)"] - data["v(ifn)"]
+
+
+def iip3_record(run, prefix, failures):
+    """Rows of an IIP3 record and its intercept at each level, from run(level) giving time and output."""
+    rows, intercepts = [IIP3_COLUMNS], {}
+    for level in IIP3_LEVELS:
+        try:
+            time, output = run(level)
+            iip3, fundamental, im3 = measure.two_tone_iip3(time, output, level, F_IF, F_IF + TONE_SPACING, SETTLE,
+                                                           IIP3_WINDOW)
+        except measure.MeasurementError as error:
+            failures.append(f"{prefix}iip3_from_{-level}dbm: {error}")
+            continue
+        rows.append((level, 20 * math.log10(fundamental), 20 * math.log10(im3), iip3))
+        intercepts[level] = iip3
+        print(f"{prefix}iip3_from_{-level}dbm_dbm = {iip3:.4g}", flush=True)
+    return rows, intercepts
+
+
+def compare_iip3(model_intercepts, transistor_intercepts):
+    for level in IIP3_LEVELS:
+        if level not in model_intercepts or level not in transistor_intercepts:
+            continue
+        modelled, transistors = model_intercepts[level], transistor_intercepts[level]
+        difference = modelled - transistors
+        print(f"IIP3 from {level} dBm tones: model {modelled:+.2f} dBm, transistors {transistors:+.2f} dBm, "
+              f"model less transistors {difference:+.2f} dB", flush=True)
+        if abs(difference) > AGREEMENT_DB:
+            print(f"The model's IIP3 from {level} dBm tones is {abs(difference):.2f} dB "
+                  f"{'above' if difference > 0 else 'below'} the transistors', more than {AGREEMENT_DB:g} dB.",
+                  flush=True)
+
+
 def write(path, header, rows):
     lines = [f"# generated by benches/records.py from {header}", ",".join(rows[0])]
     lines += [",".join(f"{value:.6g}" for value in row) for row in rows[1:]]
@@ -95,6 +182,7 @@ def main(card_path, out):
         raise measure.MeasurementError(f"{card_path}: not a model card of the model bench")
     if not OSDI.exists():
         raise measure.MeasurementError(f"{OSDI} is missing: make model builds it")
+    header, netlist = transistor_files(card_path)
     vdd = float(command.setting("SIGNOFF_VDD"))
     source = f"{card_path} at {vdd} V"
     failures = []
@@ -121,22 +209,25 @@ def main(card_path, out):
     write(out / "p1db_vs_frequency.csv", source, rows)
 
     # IIP3 from two tones 1 MHz apart, IF tones at 5 and 6 MHz, third-order products at 4 and 7 MHz
-    rows = [("tone_dbm", "fundamental_dbv", "im3_dbv", "iip3_dbm")]
     f1 = F_LO + F_IF
-    window = 1.0 / TONE_SPACING
-    for level in IIP3_LEVELS:
+
+    def model_run(level):
         time, output, _ = simulate(out, card, vdd, [(f1, emf(level)), (f1 + TONE_SPACING, emf(level))], 0.4, F_LO,
-                                   SETTLE + window, f"iip3_{-level}")
-        amplitude = {f: abs(measure.tone(time, output, f, SETTLE, int(round(f * window)))) for f in (4e6, 5e6, 6e6, 7e6)}
-        fundamental = 0.5 * (amplitude[5e6] + amplitude[6e6])
-        im3 = 0.5 * (amplitude[4e6] + amplitude[7e6])
-        if im3 <= 0.0:
-            failures.append(f"IIP3 at {level} dBm: no third-order product")
-            continue
-        iip3 = level + 20.0 * math.log10(fundamental / im3) / 2.0
-        rows.append((level, 20 * math.log10(fundamental), 20 * math.log10(im3), iip3))
-        print(f"iip3_from_{-level}dbm_dbm = {iip3:.4g}", flush=True)
+                                   SETTLE + IIP3_WINDOW, f"iip3_{-level}")
+        return time, output
+
+    rows, model_intercepts = iip3_record(model_run, "", failures)
     write(out / "iip3.csv", source, rows)
+
+    # the transistors' IIP3 on the same stimulus
+    includes = transistor_includes(header, netlist)
+
+    def transistor_run(level):
+        return simulate_transistors(out, includes, vdd, level, f"iip3_transistors_{-level}")
+
+    rows, transistor_intercepts = iip3_record(transistor_run, "transistor_", failures)
+    write(out / "iip3_transistors.csv", f"{netlist} with {header} at {vdd} V", rows)
+    compare_iip3(model_intercepts, transistor_intercepts)
 
     for failure in failures:
         print(f"record failed: {failure}", file=sys.stderr)

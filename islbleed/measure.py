@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 
 HALF_POWER_DB = 10.0 * math.log10(2.0)
+IM3_FLOOR_DB = 120.0
 
 
 class MeasurementError(Exception):
@@ -187,6 +188,38 @@ def conversion_gain_db(t, v_if, v_rf, f_if, f_rf, t_start, window, points=None):
     if output == 0.0:
         raise MeasurementError(f"conversion gain: no IF tone at {f_if:g} Hz")
     return 20.0 * math.log10(output / rf)
+
+
+def two_tone_iip3(t, v, tone_dbm, f_low, f_high, t_start, window, points=None):
+    """Input IP3 in dBm from two output tones and their third-order products, and the mean amplitude of each pair.
+
+    tone_dbm is the available power of each input tone. The tones at f_low and f_high and the products
+    at 2*f_low - f_high and 2*f_high - f_low are each taken as the mean of the two peak amplitudes.
+    """
+    tone_dbm = _finite(tone_dbm, "IIP3 tone power")
+    f_low = _positive(f_low, "IIP3 lower tone")
+    f_high = _positive(f_high, "IIP3 upper tone")
+    window = _positive(window, "IIP3 window")
+    if f_high <= f_low:
+        raise MeasurementError(f"IIP3 upper tone {f_high:g} Hz is not above the lower {f_low:g} Hz")
+    lower, upper = 2.0 * f_low - f_high, 2.0 * f_high - f_low
+    if lower <= 0.0:
+        raise MeasurementError(f"IIP3 tones {f_low:g} and {f_high:g} Hz put a product at or below DC")
+
+    # Take each tone over whole cycles of the window
+    def amplitude(frequency):
+        cycles = _whole_cycles(window * frequency, f"IIP3 window {window:g} s at {frequency:g} Hz")
+        return abs(tone(t, v, frequency, t_start, cycles, points))
+
+    fundamental = 0.5 * (amplitude(f_low) + amplitude(f_high))
+    im3 = 0.5 * (amplitude(lower) + amplitude(upper))
+
+    # Refuse products at the floor of the transform, which would give a meaningless intercept
+    if fundamental == 0.0:
+        raise MeasurementError(f"IIP3: no tones at {f_low:g} and {f_high:g} Hz")
+    if im3 <= fundamental * 10.0 ** (-IM3_FLOOR_DB / 20.0):
+        raise MeasurementError(f"IIP3: no third-order product within {IM3_FLOOR_DB:g} dB of the tones")
+    return tone_dbm + 10.0 * math.log10(fundamental / im3), fundamental, im3
 
 
 def p1db_from_sweep(pin_dbm, gain_db, reference_gain_db=None):

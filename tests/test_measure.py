@@ -19,6 +19,7 @@ from islbleed.measure import (
     read_columns,
     settling_time,
     tone,
+    two_tone_iip3,
     window_max,
     window_mean,
     window_min,
@@ -169,6 +170,52 @@ def test_conversion_gain_bad_input():
         conversion_gain_db(t, v_if, np.zeros_like(t), F_IF, F_RF, 0.0, 200e-9)
     with pytest.raises(MeasurementError, match="outside"):
         conversion_gain_db(t, v_if, v_rf, F_IF, F_RF, 400e-9, 200e-9)
+
+
+# Find the third-order intercept
+
+def two_tone_output(t, lower=0.10, upper=0.08, products=(2e-4, 3e-4)):
+    """IF tones at 5 and 6 MHz, third-order products at 4 and 7 MHz, and what a mixer output also holds."""
+    v = (0.9 + lower * np.cos(2 * np.pi * 5e6 * t + 0.3) + upper * np.cos(2 * np.pi * 6e6 * t + 1.1)
+         + 5e-3 * np.cos(2 * np.pi * 1e6 * t) + 2e-3 * np.cos(2 * np.pi * 11e6 * t)
+         + 1e-3 * np.cos(2 * np.pi * 3e6 * t + 0.5) + 1e-3 * np.cos(2 * np.pi * 8e6 * t)
+         + 5e-3 * np.cos(2 * np.pi * F_LO * t))
+    if products:
+        v += products[0] * np.cos(2 * np.pi * 4e6 * t + 2.0) + products[1] * np.cos(2 * np.pi * 7e6 * t - 0.4)
+    return v
+
+
+def test_iip3_known_products():
+    t = uneven_time(1.06e-6, 10e-12, seed=4)
+    v = two_tone_output(t)
+    iip3, fundamental, im3 = two_tone_iip3(t, v, -30.0, 5e6, 6e6, 60e-9, 1e-6)
+    expected = -30.0 + 10.0 * math.log10(0.09 / 2.5e-4)
+    print(f"IIP3 {iip3:.4f} dBm, expected {expected:.4f} dBm")
+    assert iip3 == pytest.approx(expected, abs=0.02)
+    assert fundamental == pytest.approx(0.09, rel=1e-3)
+    assert im3 == pytest.approx(2.5e-4, rel=5e-3)
+    assert two_tone_iip3(t, v, -25.0, 5e6, 6e6, 60e-9, 1e-6)[0] == pytest.approx(iip3 + 5.0, abs=1e-9)
+
+
+def test_iip3_bad_input():
+    t = uneven_time(1.06e-6, 10e-12, seed=5)
+    v = two_tone_output(t)
+    with pytest.raises(MeasurementError, match="third-order"):
+        two_tone_iip3(t, two_tone_output(t, products=None), -30.0, 5e6, 6e6, 60e-9, 1e-6)
+    with pytest.raises(MeasurementError, match="no tones"):
+        two_tone_iip3(t, np.zeros_like(t), -30.0, 5e6, 6e6, 60e-9, 1e-6)
+    with pytest.raises(MeasurementError, match="whole number"):
+        two_tone_iip3(t, v, -30.0, 5e6, 6e6, 60e-9, 0.95e-6)
+    with pytest.raises(MeasurementError, match="whole number"):
+        two_tone_iip3(t, v, -30.0, 5e6, 6.5e6, 60e-9, 1e-6)
+    with pytest.raises(MeasurementError, match="values for"):
+        two_tone_iip3(t, v[:-1], -30.0, 5e6, 6e6, 60e-9, 1e-6)
+    with pytest.raises(MeasurementError, match="outside"):
+        two_tone_iip3(t, v, -30.0, 5e6, 6e6, 100e-9, 1e-6)
+    with pytest.raises(MeasurementError, match="not above"):
+        two_tone_iip3(t, v, -30.0, 6e6, 5e6, 60e-9, 1e-6)
+    with pytest.raises(MeasurementError):
+        two_tone_iip3(t, v, math.nan, 5e6, 6e6, 60e-9, 1e-6)
 
 
 # Find the compression point
