@@ -9,7 +9,7 @@ LAYOUTS := gm_stage bleed quad
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv test demo blocks layout extract model records signoff release check pending clean
+.PHONY: all venv test demo blocks layout extract model records crossings signoff release check pending clean
 
 all: venv layout extract model
 
@@ -77,6 +77,10 @@ records: venv layout extract model
 	$(ACTIVATE) && signoff sim $(CONFIG) model --corner tt --samples 0 --out $(RECORDS)/fit
 	$(ACTIVATE) && SIGNOFF_VDD=1.8 python benches/records.py $(RECORDS)/fit/spec/model/tt/islbleed_card.spice $(RECORDS)/tt
 	mkdir -p doc/records && cp $(RECORDS)/tt/*.csv doc/records/
+
+# block and mixer testbenches at crossings of process, supply, temperature and passives outside the locked corners
+crossings: venv layout extract
+	$(ACTIVATE) && python benches/crossings.py build/crossings
 
 # every configuration in signoff/, whole
 signoff: venv layout extract model
