@@ -495,3 +495,102 @@ model_p1db --corner ss_hot``, extracted core). With the gate level of row f alon
 low and the transistors missed -12 dBm at ss_hot (-12.07 dBm). A clip that stores the excess on the source
 node, with its width taken from a block run at the RF, would let the model follow the transistors at a
 clip ratio above 1. It was not written in this revision.
+
+Folded extraction
+=================
+
+The kit's device-per-finger extraction puts about 290 transistors in the drawn core against 12 in its
+schematics, and one gain transient took 112 s of CPU on it. ``make extract`` now extracts each drawn
+block with Magic (capacitance only) and folds each set of parallel fingers into one instance with one
+finger's width and m and mult both set to the finger count (``islbleed/fold.py``). The kit scales the
+corner threshold shift with the instance width and the threshold mismatch with sqrt(l*w*mult), so this
+fold keeps both, where a fold to the total width with nf would run M1 1.3% off its replica at the
+process corners. The models configuration simulates these netlists through its ``extracted`` keys. The
+three analog configurations keep signoff's own extraction.
+
+Both netlists of revision 3 were run with the same testbenches before the switch (``signoff sim
+CONFIG BENCH --corner C --samples 0``, and ``--samples 30`` for the offset, with CONFIG the models
+configuration with and without its ``extracted`` keys). The CPU time is that of ngspice alone on the gain
+testbench's deck at tt, rerun in its run folder on an otherwise loaded machine.
+
+=========================================  ================  ================
+Figure (revision 3, extracted)             One per finger    Folded
+=========================================  ================  ================
+Conversion gain at tt (dB)                 13.656            13.656
+Conversion gain at ss_hot (dB)             12.586            12.586
+Conversion gain at ff_hot with 1.62 V (dB) 12.059            12.059
+Input P1dB at ss_hot (dBm)                 -11.949           -11.949
+IF offset at tt, 3 sigma of 30 (mV)        -14.90 to 15.25   -18.64 to 21.15
+Quad current mismatch at tt (sigma/mean)   0.0105            0.0099
+CPU time of one gain run (s)               112.1             9.1
+=========================================  ================  ================
+
+Gain and P1dB agree to the printed digit. The offset does not, because each folded instance draws one
+threshold where its fingers drew one each, so the 30 samples are other parts. Over 300 samples the
+folded netlist gives a sigma of 6.72 mV (``--samples 300``), against 6.63 mV over its first 30 and
+5.03 mV over the fingers' 30, whose own estimate is uncertain by about 13%. ``benches/fold_mismatch.py``
+checks the fold against the kit's area law directly: 400 folded instances and 400 single fingers at tt
+with one fixed seed, where the folded drain current spreads by 1.015, 1.025 and 1.09 times the single
+finger's spread over the root of the count (MPL, M1 and the switches). In a first run of the same kind,
+100 groups of parallel fingers spread by 0.85 to 0.98 times it. The folded netlist therefore follows
+the kit's mismatch law and reads the larger offset, so the switch costs offset margin and hides none.
+The if_offset row holds on it.
+
+Revision 4: a quad gate pedestal that falls at cold
+===================================================
+
+The quad gate level vlo is the replica switch's Vgs on a pedestal, and the pedestal was a res_high_po
+drop of a 1/R current, flat over temperature and resistor corner. Revision 4 draws it in n+ diffusion
+(sky130_fd_pr__res_generic_nd, tc1 1.42e-3/K against 0.51e-3/K, corner spread +-10% against +14/-15%).
+Fed with the same 1/R current, its drop falls about 11% from 85 C to -40 C and rises about 15% at the
+low resistor corner with the fast process. The gate level therefore falls at ss_cold, where the
+switches need margin, and rises at ff_hot, where the gain is least, while ss_hot is set where it is
+wanted. Each variant below ran as ``signoff sim signoff/islbleed.toml BENCH --corner C --samples 0`` on
+the folded extraction, on a trial copy of the bias block.
+
+=====================================  ==========  ==========  ==========  ==========
+Figure (extracted, folded)             Revision 3  a           b           c
+=====================================  ==========  ==========  ==========  ==========
+Pedestal                               poly        n+ 56.77    n+ 53.25    n+ 51.5
+Gate level at ss_hot against rev. 3    0           0           -18 mV      -27 mV
+P1dB at tt (dBm)                       -11.45      -11.47      -11.35      -11.29
+P1dB at ss_hot (dBm)                   -11.95      -11.95      -11.79      -11.72
+P1dB at ss_cold (dBm)                  -13.19      -12.85      -12.69      -12.61
+P1dB at ff_hot (dBm)                   -9.90       -10.26
+Gain at tt (dB)                        13.66       13.68       13.56       13.49
+Gain at ss_hot (dB)                    12.59       12.59       12.45       12.37
+Gain at ss_cold (dB)                   14.48       14.34
+Gain at ff_hot (dB)                    12.58       12.90       12.78       12.70
+Gain at ff_hot with 1.62 V (dB)        12.06       12.35       12.23       12.17
+=====================================  ==========  ==========  ==========  ==========
+
+Variant a leaves ss_hot where revision 3 had it and gives ss_cold 0.34 dB of P1dB and the fast
+low-supply gain 0.29 dB. That margin then pays for a lower gate level at every corner, which is what the
+fourth attempt found worth 0.3 dB at ss_hot but could not afford. Variant b, revision 4, holds both thin
+margins at 0.2 dB or more: P1dB at ss_hot is 0.21 dB above -12 dBm and the fast low-supply gain 0.23 dB
+above 12 dB. Variant c takes the fast low-supply margin to 0.17 dB. In variant b the least gain of 30
+mismatch samples at ss_hot is 12.28 dB, the model's P1dB is 0.83 dB below the transistors' at ss_hot
+(``model_p1db``, before the model's clip below), and the loop, noise, supply and start-up testbenches
+of variant a at their worst corners moved by less than their printed digits allow to matter (phase
+margin 64.2 and 67.1 deg at ff_hot and ss_cold, 7.16 nV/rtHz, 5.86 mA, start-up gain 14.26 dB at
+ss_cold).
+
+What is left at ss_cold
+-----------------------
+
+Revision 4 leaves input_p1db at ss_cold at -12.69 dBm (the one-corner run above), 0.69 dB short, with
+about 14.3 dB of gain there against 12.2 dB at ff_hot with 1.62 V. The bound is restated here with
+consistent terms (design review, P1). With the printed terms (M1's floor 0.29 V, switch margin 0.13 V,
+MPL 0.19 V) the 1.62 V stack leaves 0.505 V a side, a ceiling of 12.8 dB at ss_cold. The 0.13 V switch
+margin is the 85 C figure, and at -40 C it is about 0.085 V. The transistors themselves, at 0.96 dB of
+P1dB per dB of gain (the model ablations above), put the ceiling at about 13.2 dB. ss_cold therefore
+needs about 1.1 dB less gain, while ff_hot at 1.62 V keeps 12 dB and ss_hot stays at or below its
+present gain.
+
+The one lever that reaches it (review P5) is a share of M1's current that falls at cold: M1 at about 0.7
+of its present current at -40 C and unchanged at 85 C. The earlier estimate of 0.55 counted only the
+transconductance and left out that I_M1/Gm is about three quarters of M1's floor. That share takes the
+bleed to about 57% at ss_cold and 62% at tt, away from the bleed of about 70% that the design centres
+on, and holding 65% instead raises the clip ratio to 1.25 to 1.3, where the model's compression no longer
+follows the transistors. The row is therefore marked out of reach, with its attempts and bound, and
+stays printed as unmet with its best figure.

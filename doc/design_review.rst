@@ -359,3 +359,84 @@ core. The design notes give the splits that were tried.
        that separates one parameter set from another.
      - model_gain with the LO fault at every corner
 
+
+Review of the claim that input_p1db is out of reach at ss_cold
+---------------------------------------------------------------
+
+Revision 3 met input_p1db at tt, ss_hot and ff_hot and missed it at ss_cold (-13.19 dBm, extracted). A
+reviewer with no part in the design read the specification, the cells, the results and the design notes,
+and tried to break the claim by hand. Nothing was simulated in the review. The row stands out of reach in
+the locked limits with its attempts and bound, and the project row input_p1db_met_corners keeps the
+other three corners gating.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The printed terms (M1's floor 0.29 V, switch margin 0.13 V, MPL 0.19 V) leave 0.505 V a side and
+       a ceiling of 12.8 dB at ss_cold, not 13.0. The switch margin is the 85 C figure and scales to
+       about 0.085 V at -40 C. With 0.96 dB of P1dB per dB of gain the transistors put the ceiling at
+       about 13.2 dB.
+     - The analysis was inconsistent, the verdict stands
+     - The design notes restate the bound with consistent terms and the transistor ceiling.
+     - p1db at ss_cold, which prints ``dp_min_v`` and ``m3_vds_min_v`` (design notes, what is left at
+       ss_cold)
+   * - P2
+     - Degeneration in n+ diffusion (tc1 1.42e-3/K against 0.51e-3/K) widens the cold-to-hot spread by
+       about 0.36 dB, and a shunt across the outputs would throw away about 18 dB to take 1.2 dB at cold.
+     - None, recorded so that it is not tried
+     - None. A diffusion resistor serves in the quad gate pedestal instead (P4).
+     - Hand calculation only, not simulated
+   * - P3
+     - Supply, follower, quad current and the common-mode reference have no leverage at ss_cold: 13%
+       more quad current moved P1dB by 0.01 dB, and the reference is bound by both margins.
+     - None
+     - None
+     - The fourth attempt in the design notes
+   * - P4
+     - The quad gate pedestal is flat over temperature, so lowering it costs the fast low-supply gain one
+       for one. A pedestal with a larger temperature coefficient falls at cold alone.
+     - Worth 0.15 to 0.2 dB at ss_cold
+     - Taken in revision 4: the pedestal is n+ diffusion fed with the 1/R current. It falls at -40 C,
+       rises at ff_hot's low resistors, and was then set 18 mV lower at ss_hot. Both thin margins at the
+       hot corners widen to 0.2 dB or more.
+     - p1db and gain at every corner, conversion_gain_fast_low_supply (design notes, revision 4)
+   * - P5
+     - M1 at about 0.7 of its current at -40 C (unchanged at 85 C) would put P1dB at ss_cold near -12.3
+       to -11.85 dBm, but the bleed share falls to about 57% at ss_cold and 62% at tt. Holding 65%
+       instead raises the clip ratio to 1.25 to 1.3.
+     - Meets the row only by leaving the specified bleed share
+     - Not taken, because the design centres on a bleed of about 70%. The row is marked out of reach.
+     - The design notes, which restate the lever and its cost
+
+Review of the folded extraction
+-------------------------------
+
+The models configuration simulates the project's own extraction of the drawn blocks, with parallel
+fingers folded, because the kit's device-per-finger extraction made every transient about twelve times
+as costly. A reviewer with no part in it read the change and the kit's device models.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q3
+     - The kit's subcircuits scale the corner threshold shift (delvto) with the instance width. Folded to
+       the total width with nf, M1 sees +/-19.6 mV of corner shift against +/-22.1 mV per finger, which
+       runs it 1.3% off its single-finger replica at ss and ff (0.03 to 0.07 dB of gain), and its
+       mismatch is 11% smaller.
+     - Costs the fast low-supply gain's margin
+     - The fold keeps one finger's w with m and mult both set to the finger count, which keeps both
+       width terms, and the two netlists were compared before the switch.
+     - The side-by-side comparison in the design notes (folded extraction), and ``tests/test_fold.py``
