@@ -527,12 +527,11 @@ CPU time of one gain run (s)               112.1             9.1
 
 Gain and P1dB agree to the printed digit. The offset does not, because each folded instance draws one
 threshold where its fingers drew one each, so the 30 samples are other parts. Over 300 samples the
-folded netlist gives a sigma of 6.72 mV (``--samples 300``), against 6.63 mV over its first 30 and
+folded netlist gives a sigma of 6.72 mV and a 3 sigma span of -19.88 to 20.44 mV (``--samples 300``), against 6.63 mV over its first 30 and
 5.03 mV over the fingers' 30, whose own estimate is uncertain by about 13%. ``benches/fold_mismatch.py``
 checks the fold against the kit's area law directly: 400 folded instances and 400 single fingers at tt
 with one fixed seed, where the folded drain current spreads by 1.015, 1.025 and 1.09 times the single
-finger's spread over the root of the count (MPL, M1 and the switches). In a first run of the same kind,
-100 groups of parallel fingers spread by 0.85 to 0.98 times it. The folded netlist therefore follows
+finger's spread over the root of the count (MPL, M1 and the switches). The folded netlist therefore follows
 the kit's mismatch law and reads the larger offset, so the switch costs offset margin and hides none.
 The if_offset row holds on it.
 
