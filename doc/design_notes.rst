@@ -593,3 +593,42 @@ bleed to about 57% at ss_cold and 62% at tt, away from the bleed of about 70% th
 on, and holding 65% instead raises the clip ratio to 1.25 to 1.3, where the model's compression no longer
 follows the transistors. The row is therefore marked out of reach, with its attempts and bound, and
 stays printed as unmet with its best figure.
+
+Crossed corners on revision 4
+-----------------------------
+
+``make crossings`` (``benches/crossings.py``) runs each block's own testbench and the mixer's gain and
+supply testbenches at seven crossings of process, supply, temperature and passives that the locked
+corners do not cover, and compression at the two 1.62 V crossings of highest gain. It writes scratch
+copies of the configurations with the crossings added, and leaves the locked corners as they are. The
+block testbenches run on signoff's own extraction of each block and the mixer on the folded core. The
+figures below are from one run of it on revision 4.
+
+=================  =====================  ========  ========  =========  ========  ======  ==========
+Crossing           Process, supply,       Divider   Bleed     Quad pole  Gain      Supply  P1dB
+                   temperature, passives  alpha     drain fF  MHz        dB        mA      dBm
+=================  =====================  ========  ========  =========  ========  ======  ==========
+x_ss_cold_low      ss, 1.62 V, -40 C, low 0.573     36.2      130.0      13.35     6.40    -11.96
+x_ff_hot_lv        ff, 1.62 V, 85 C, low  0.573     37.2      125.5      12.23     6.55
+x_ff_hot_lv_high   ff, 1.62 V, 85 C, high 0.594     37.6      91.5       13.14     5.02
+x_ss_hot_hv_low    ss, 1.98 V, 85 C, low  0.573     38.0      122.8      11.99     6.84
+x_ss_hot_lv_low    ss, 1.62 V, 85 C, low  0.573     38.3      121.3      11.48     6.40
+x_ff_cold_hv_high  ff, 1.98 V, -40 C,     0.595     36.6      104.0      15.45     5.42
+                   high
+x_ff_cold_lv_high  ff, 1.62 V, -40 C,     0.595     35.9      102.2      14.94     4.99    -13.47
+                   high
+=================  =====================  ========  ========  =========  ========  ======  ==========
+
+Every block's own row holds at every crossing. x_ff_hot_lv is the project row
+conversion_gain_fast_low_supply, met. The slow, hot process with low passives still misses 12 dB, by
+0.01 dB at 1.98 V and 0.52 dB at 1.62 V (11.42 dB on revision 3). The pedestal rises there with the
+low resistors, and the 18 mV lower gate level at hot takes back about as much. The crossing stays in
+``signoff/pending`` under its project key, because the 0.5 dB that it needs would cost about as much
+P1dB at ss_hot.
+
+Compression at the two 1.62 V crossings of highest gain is listed, not mended. At the fast process,
+-40 C and high passives, the gain is 14.94 dB and P1dB -13.47 dBm, 1.47 dB short of -12 dBm, for the same
+reason as at ss_cold: the gain is 2.7 dB above the least gain at 1.62 V and the stack cannot carry that
+swing. At the slow process, -40 C and low passives, P1dB is -11.96 dBm. The supply current exceeds 6 mA
+at the four crossings with low resistors, because iref follows 1/R of res_high_po, and supply_current
+binds at tt only.
