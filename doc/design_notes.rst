@@ -508,6 +508,12 @@ fold keeps both, where a fold to the total width with nf would run M1 1.3% off i
 process corners. The models configuration simulates these netlists through its ``extracted`` keys. The
 three analog configurations keep signoff's own extraction.
 
+The first folded bleed left its substrate floating. The bleed has no substrate tap of its own, so Magic
+names the substrate under its n-well VSUBS, and with nothing else on that node every operating point
+failed and ngspice fell back to a transient one (the sign-off run's note on the operating point). The
+fold now ties VSUBS to ground, which is vss in every testbench, as the chip's substrate is. The gain at
+tt was 13.559 dB before and after.
+
 Both netlists of revision 3 were run with the same testbenches before the switch (``signoff sim
 CONFIG BENCH --corner C --samples 0``, and ``--samples 30`` for the offset, with CONFIG the models
 configuration with and without its ``extracted`` keys). The CPU time is that of ngspice alone on the gain

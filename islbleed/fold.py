@@ -8,6 +8,11 @@ import sys
 from collections import OrderedDict
 
 RAILS = ("vdd", "vss")
+
+# Magic's name for substrate that no tap in the block reaches. The chip's substrate is vss, which every
+# testbench grounds, so it goes to ground instead of floating and failing the operating point.
+SUBSTRATE = "VSUBS"
+GROUND = "0"
 MOS = re.compile(r"^sky130_fd_pr__[np]fet_")
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 GEOMETRY = ("ad", "pd", "as", "ps")
@@ -151,6 +156,8 @@ def fold(extracted, schematic, rails=RAILS):
     if sorted(ports) != sorted(extracted_ports):
         raise FoldError(f"ports differ: extraction {' '.join(extracted_ports)}, schematic {' '.join(ports)}")
 
+    lines = [(number_, " ".join(GROUND if word == SUBSTRATE else word for word in line.split()))
+             for number_, line in lines]
     groups = OrderedDict()
     kept = []
     dummies = 0

@@ -96,3 +96,9 @@ def test_ports_that_differ_from_the_schematic_fail():
 def test_command_fails_on_a_missing_file(tmp_path, capsys):
     assert fold.main(["fold", str(tmp_path / "missing.spice"), str(CASES / "fold_schematic.spice")]) == 1
     assert "fold failed" in capsys.readouterr().err
+
+
+def test_untied_substrate_goes_to_ground():
+    text, _ = fold.fold(EXTRACTED, SCHEMATIC)
+    assert "VSUBS" not in text
+    assert [words[1:3] for words, _ in instances(text)["c"] if words[0] == "C1"] == [["tail", "0"]]
