@@ -4,8 +4,8 @@ model, and IIP3 on the transistors beside the model's.
 usage: python benches/records.py CARD OUTDIR
 
 CARD is the model card that the model bench fitted at one corner (islbleed_card.spice in its run folder).
-The transistors run on the kit header and cell netlist that signoff gave the model bench, which it leaves
-beside the card (header.spice and cells.spice). Each record is written to OUTDIR as a CSV file whose
+The transistors run on the kit header and cell netlist that the model bench's own transistor deck
+includes (transistors.sp beside the card). Each record is written to OUTDIR as a CSV file whose
 first lines name this generator and its source, and its figures are printed. A record that cannot be
 measured prints why and makes the command exit 1 after the other records have run.
 """
@@ -85,13 +85,21 @@ def gain_db(folder, card, vdd, dbm, lo_peak, f_rf, name):
 
 
 def transistor_files(card_path):
-    """The kit header and cell netlist that signoff wrote for the model bench, in the card's folder."""
-    folder = Path(card_path).parent
-    files = folder / "header.spice", folder / "cells.spice"
-    for path in files:
-        if not path.is_file():
-            raise measure.MeasurementError(f"{path} is missing: the card's folder is not a model bench run")
-    return files
+    """The kit header and cell netlist of the model bench's own transistor deck, beside the card.
+
+    The model bench includes the corner's header and the cell netlist ahead of the project's top level
+    and fixture in transistors.sp, so the two other includes are those files.
+    """
+    deck = Path(card_path).parent / "transistors.sp"
+    if not deck.is_file():
+        raise measure.MeasurementError(f"{deck} is missing: the card's folder is not a model bench run")
+    project = {(ROOT / "cells" / "islbleed.spice").resolve(), (ROOT / "benches" / "fixture.spice").resolve()}
+    included = [Path(line.split(None, 1)[1].strip()) for line in deck.read_text().splitlines()
+                if line.lower().startswith(".include ")]
+    others = [path for path in included if path.resolve() not in project]
+    if len(others) != 2 or not all(path.is_file() for path in others):
+        raise measure.MeasurementError(f"{deck} does not include one header and one cell netlist beside the project's own")
+    return others[0], others[1]
 
 
 def transistor_includes(header, netlist):
