@@ -14,12 +14,20 @@ from islbleed import measure
 # the model's fixed rounding of the floor's knee (V_SMOOTH in model/islbleed.va)
 V_SMOOTH = 0.01
 
+# the source node's integration: periods from rest, the last of which is read, and steps a period
+NODE_PERIODS = 20
+NODE_STEPS = 256
+
+# the largest source-node leak that the fit tries, in switch-pair conductances at I_q
+LEAK_LIMIT = 10.0
+
 # the order in which the model card lists the parameters, with the unit that the bench prints
 PARAMETERS = [
     ("alpha", 1.0, ""), ("c_rf", 1e-15, "ff"), ("g_rf", 1e-6, "us"), ("gm", 1e-3, "ms"), ("g3", 1e-3, "ma_per_v3"),
-    ("iq", 1e-3, "ma"), ("i_clip", 1e-6, "ua"), ("tau", 1e-12, "ps"), ("c_lo", 1e-15, "ff"), ("g_lo", 1e-6, "us"),
-    ("k_lo", 1.0, ""), ("v_x", 1e-3, "mv"), ("rl", 1.0, "ohm"), ("i_load", 1e-3, "ma"), ("c_out", 1e-15, "ff"),
-    ("v_floor", 1.0, "v"), ("w_floor", 1.0, "v"), ("w_ceil", 1.0, "v"), ("a_buf", 1.0, ""), ("v_shift", 1.0, "v"),
+    ("iq", 1e-3, "ma"), ("i_clip", 1e-6, "ua"), ("tau", 1e-12, "ps"), ("k_leak", 1.0, ""), ("c_lo", 1e-15, "ff"),
+    ("g_lo", 1e-6, "us"), ("k_lo", 1.0, ""), ("v_x", 1e-3, "mv"), ("rl", 1.0, "ohm"), ("i_load", 1e-3, "ma"),
+    ("c_out", 1e-15, "ff"), ("v_floor", 1.0, "v"), ("w_floor", 1.0, "v"), ("w_ceil", 1.0, "v"), ("a_buf", 1.0, ""),
+    ("v_shift", 1.0, "v"),
 ]
 
 
@@ -66,6 +74,87 @@ def node_time_constant(eta_node, frequency):
     if eta_node >= 1.0:
         return 0.0
     return math.sqrt(1.0 / eta_node**2 - 1.0) / (2.0 * math.pi * frequency)
+
+
+def knee_width(clip_share):
+    """Width w of the switch pair's knee, in overdrives at I_q, whose current at zero overdrive is clip_share of I_q."""
+    return math.sqrt(measure._positive(clip_share, "clip share")) / math.log(2.0)
+
+
+def source_node(ratio, tau, clip_share, k_leak, frequency):
+    """Mean and fundamental of a switch pair's current, both over I_q, with I_q*(1 + ratio*sin) into its node.
+
+    This is the model's source node: the pair carries softplus(v, w)^2 and the node integrates what the pair
+    and the leak do not take. It starts at rest and is integrated by the trapezoidal rule, with a Newton
+    solve each step because a short tau makes the node stiff.
+    """
+    ratio = measure._finite(ratio, "signal ratio")
+    tau = measure._finite(tau, "source-node time constant")
+    k_leak = measure._finite(k_leak, "source-node leak")
+    frequency = measure._positive(frequency, "RF frequency")
+    if min(ratio, tau, k_leak) < 0.0:
+        raise measure.MeasurementError("the source node needs a signal ratio, time constant and leak of zero or more")
+    width = knee_width(clip_share)
+    v_rest = 1.0 + width * math.log(1.0 - math.exp(-1.0 / width))
+    g_rest = 2.0 * (1.0 - math.exp(-1.0 / width))
+    g_leak = k_leak * g_rest
+    capacitance = max(tau, 1e-15) * (g_rest + g_leak)
+    step = 1.0 / (frequency * NODE_STEPS)
+
+    def knee(v):
+        return v if v > 40.0 * width else width * math.log1p(math.exp(v / width))
+
+    def slope(drive, v):
+        return (drive - knee(v) ** 2 - g_leak * (v - v_rest)) / capacitance
+
+    def slope_derivative(v):
+        return -(knee(v) * (1.0 + math.tanh(0.5 * v / width)) + g_leak) / capacitance
+
+    # integrate from rest
+    phases = 2.0 * math.pi * np.arange(1, NODE_PERIODS * NODE_STEPS + 1) / NODE_STEPS
+    drives = 1.0 + (1.0 + k_leak) * ratio * np.sin(phases)
+    currents = np.empty(phases.size)
+    v = v_rest
+    last = slope(1.0, v)
+    for index, drive in enumerate(drives):
+        guess = v
+        for _ in range(50):
+            residual = guess - v - 0.5 * step * (last + slope(drive, guess))
+            change = residual / (1.0 - 0.5 * step * slope_derivative(guess))
+            guess -= change
+            if abs(change) < 1e-12 * (1.0 + abs(guess)):
+                break
+        else:
+            raise measure.MeasurementError("the source node's step did not converge")
+        v = guess
+        last = slope(drive, v)
+        currents[index] = knee(v) ** 2
+
+    # read the last period
+    period = slice(-NODE_STEPS, None)
+    current = currents[period]
+    fundamental_amplitude = 2.0 * abs(np.mean(current * np.exp(-1j * phases[period])))
+    return float(np.mean(current)), float(fundamental_amplitude)
+
+
+def fit_leak(ratio, mean_rise, tau, clip_share, frequency):
+    """k_leak whose source node lifts the switch pair's mean current by mean_rise of I_q at this signal ratio.
+
+    Without a leak the node gives every stored charge back to the switches and their mean current stays at
+    I_q, so the rise measures what M1 and the bleed took as the node moved.
+    """
+    rise = measure._finite(mean_rise, "mean rise")
+    if rise < 0.0:
+        raise measure.MeasurementError(f"the quad's mean current fell by {-rise:.3g} of I_q, which no leak gives")
+
+    def error(k_leak):
+        return source_node(ratio, tau, clip_share, k_leak, frequency)[0] - 1.0 - rise
+
+    if error(0.0) >= 0.0:
+        return 0.0
+    if error(LEAK_LIMIT) < 0.0:
+        raise measure.MeasurementError(f"a mean rise of {rise:.3g} of I_q is beyond a leak of {LEAK_LIMIT:g}")
+    return float(optimize.brentq(error, 0.0, LEAK_LIMIT, xtol=1e-4))
 
 
 def fit_transconductor(gate_amplitudes, currents):

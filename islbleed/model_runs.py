@@ -7,7 +7,9 @@ shows as a difference between the model and the transistors. They are:
   I_q, the output level, the LO at the gates and pins, and the switching efficiency, with M1's drain
   capacitance in place;
 - held: the quad held switched: .ac of a test current at dp and dn (output resistance, pole, follower
-  gain), the output against the gate voltage (v_x) and against a DC test current (floor, ceiling, clip).
+  gain), the output against the gate voltage (v_x) and against a DC test current (floor, ceiling);
+- clip: the quad run again with its outputs held at their level and a test current large enough to cut
+  each side off, for the source node's leak (k_leak).
 The transistors on the gain stimulus run the top level, islbleed.
 """
 
@@ -31,7 +33,8 @@ GM_LEVELS_DBM = [-30, -18, -14, -11, -8]
 GM_STEP = 12e-9                  # each level's transient
 GM_START = 7.5e-9                # its window starts here, ten RF periods long
 GAIN_START = 60e-9               # the gain bench's settling
-CLIP_SHARE = 0.05                # the clip's rounding over I_q
+CLIP_SHARE = 0.05                # the switch pair's current at zero overdrive over I_q
+CLIP_RATIO = 1.5                 # test current a side over I_q in the clip run
 STEER_AMPS = 50e-6               # test current a side in the steering sweep
 ETA_NODE_LIMIT = 1.15            # running efficiency over the DC curve's that is still taken as commutation
 
@@ -156,6 +159,39 @@ vit nit 0 dc 0
 dc vit 0 {sweep_amps:.6g} {step:.6g}
 wrdata transfer.txt {" ".join(columns)}
 .endc
+.end
+"""
+
+
+def hold_outputs(text, level):
+    """The top level with the quad outputs of islbleed_core held at level by vhold_outp and vhold_outn."""
+    lines = text.splitlines()
+    index = command.core_instance(
+        lines, lambda words: len(words) > 1 and words[0].startswith("x") and words[-1] == "quad", "quad instance")
+    lines[index + 1:index + 1] = [f"vhold_outp outp vss dc {level:.6g}", f"vhold_outn outn vss dc {level:.6g}"]
+    return "\n".join(lines) + "\n"
+
+
+def clip_deck(includes, vdd, large_amps):
+    """The quad with its outputs held and the LO running, under the small test current and then a large one."""
+    columns = [f"v.{CORE}.vhold_outp#branch", f"v.{CORE}.vhold_outn#branch"]
+    steps = ""
+    for name, amps in (("small", TEST_AMPS), ("large", large_amps)):
+        steps += f"""alter @vit[sin] = [ 0 {amps:.6g} {F_TEST:.6g} ]
+tran 5p {TEST_START + TEST_WINDOW:.4g} 0 20p
+wrdata clip_{name}.txt {" ".join(columns)}
+destroy all
+"""
+    return columns, f"""\
+islbleed model: quad with its outputs held and a test current that cuts each side off
+{includes}
+.param arf=0 alo=0.4
+{SUPPLY.format(vdd=vdd)}{CORE_LINE.format(vlop="vlo", vlon="vlo")}
+vit nit 0 dc 0 sin(0 {TEST_AMPS:.6g} {F_TEST:.6g})
+{TEST_CURRENT}
+.control
+{CONTROL}save {" ".join(columns)}
+{steps}.endc
 .end
 """
 
@@ -315,9 +351,9 @@ class Runs:
         extra["dc_division"] = division
         values["v_floor"], values["w_floor"] = model.fit_floor(data[node("outp")], share)
         _, values["w_ceil"] = model.fit_ceiling(data["v(vdd)"] - data[node("outn")], mpl_n)
-        # The clip's width is not fitted here: in this DC transfer the clipped side keeps its current because
-        # the bleed device leaves saturation as the source node rises, which the node's capacitance does not
-        # allow at 2.44 GHz. The model rounds the clip over a twentieth of I_q instead.
+        # The source node's leak is not read here: in this DC transfer the clipped side keeps its current
+        # because the bleed device leaves saturation as the source node rises, which the node's capacitance
+        # does not allow at 2.44 GHz. The clip run reads it at the RF instead.
         extra["clip_side_ma"] = float(np.min(negative)) * 1e3
         extra["held_iq_ma"] = 0.5 * (positive[0] + negative[0]) * 1e3
         self.r_eff = r_eff
@@ -369,11 +405,44 @@ class Runs:
         if eta_node >= 1.0:
             values["v_x"] = model.width_for_efficiency(lo_gates, eta)
         values["tau"] = model.node_time_constant(min(eta_node, 1.0), F_TEST)
+        self.node_share = into_quad / abs(pulled)
         self.running_source = 0.5 * (measure.window_mean(data["time"], data["v(dp)"], TEST_START, stop)
                                      + measure.window_mean(data["time"], data["v(dn)"], TEST_START, stop))
         return {"eta": eta, "eta_switch": eta_switch, "eta_node": eta_node, "v_cm": v_cm, "if_cm": if_cm,
                 "running_dp_v": self.running_source, "v_x_dc_mv": v_x_dc * 1e3,
                 "lo_gate_v": lo_gates, "port_share": abs(ports) / abs(pulled)}
+
+    def clip(self, values, v_cm):
+        # hold the outputs at their running level, so that the output headroom takes no part
+        top_level = self.folder / "clip_top.spice"
+        top_level.write_text(hold_outputs((self.root / "cells" / "islbleed.spice").read_text(), v_cm))
+        includes = self.includes.replace(f"{self.root}/cells/islbleed.spice", str(top_level))
+        if str(top_level) not in includes:
+            raise measure.MeasurementError("the clip top level did not replace cells/islbleed.spice")
+        large_amps = CLIP_RATIO * values["iq"]
+        columns, text = clip_deck(includes, self.vdd, large_amps)
+        self.run("clip", text)
+        stop = TEST_START + TEST_WINDOW
+        if_cycles = int(round(TEST_WINDOW * TEST_IF))
+        means, outputs = {}, {}
+        for name in ("small", "large"):
+            data = self.load(f"clip_{name}.txt", columns)
+            means[name] = measure.window_mean(data["time"], data[columns[0]] + data[columns[1]], TEST_START, stop)
+            outputs[name] = abs(fundamental(data, columns[0], TEST_IF, TEST_START, if_cycles, minus=columns[1]))
+
+        # The held outputs give up whatever the switches take beyond I_q, and a lossless source node would
+        # give every stored charge back to them, so the rise of the quad's mean current is the leak's.
+        rise = (means["small"] - means["large"]) / (2.0 * values["iq"])
+        ratio = CLIP_RATIO * self.node_share
+        values["k_leak"] = model.fit_leak(ratio, rise, values["tau"], CLIP_SHARE, F_TEST)
+
+        # compare the IF current's compression with the model's
+        measured = (outputs["large"] / large_amps) / (outputs["small"] / TEST_AMPS)
+        small_ratio = TEST_AMPS / values["iq"] * self.node_share
+        node = [model.source_node(level, values["tau"], CLIP_SHARE, values["k_leak"], F_TEST)[1] / level
+                for level in (small_ratio, ratio)]
+        return {"clip_mean_rise": rise, "clip_node_ratio": ratio, "clip_compression_db": 20 * math.log10(measured),
+                "clip_model_compression_db": 20 * math.log10(node[1] / node[0])}
 
     def parameters(self):
         """Every model parameter at this corner, and the side figures of the block runs."""
@@ -381,6 +450,7 @@ class Runs:
         extra.update(self.held(values))
         extra.update(self.quad(values))
         extra.update(self.transconductor(values))
+        extra.update(self.clip(values, extra["v_cm"]))
 
         # output balance: rl and i_load such that the output sits at v_cm with resistance r_eff
         rl = self.r_eff

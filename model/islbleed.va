@@ -2,8 +2,9 @@
 //
 // The model follows the signal path of the transistor circuit:
 //   pins -> input divider alpha -> M1 transconductor with a third-order term
-//        -> two quad currents iq +- i_d/2, each held above zero by a smooth clip
-//        -> a source-node pole on each quad current, whose time constant follows that current
+//        -> two quad currents iq +- i_d/2 into the source nodes, whose capacitance stores what a side's
+//           switches cannot take while they are off
+//        -> each side's switch pair, a square law in its overdrive with a subthreshold knee
 //        -> commutation by tanh(k_lo * v_lo / v_x)
 //        -> each output: rl beside the load current source, the quad current and one output pole,
 //           with soft limits at the headroom floor and ceiling
@@ -19,7 +20,7 @@
 module islbleed_model(rfp, rfn, lop, lon, ifp, ifn, iref, vdd, vss);
     inout rfp, rfn, lop, lon, ifp, ifn, iref, vdd, vss;
     electrical rfp, rfn, lop, lon, ifp, ifn, iref, vdd, vss;
-    // quad current of each side after the source-node pole, held as a voltage of KS volts per ampere
+    // overdrive of each side's switch pair, in units of its overdrive at iq
     electrical sp, sn;
     // quad outputs, the follower inputs
     electrical outp, outn;
@@ -33,8 +34,9 @@ module islbleed_model(rfp, rfn, lop, lon, ifp, ifn, iref, vdd, vss);
 
     // quad
     parameter real iq = 0.9e-3 from (0:inf);         // quad current of each side at rest (A)
-    parameter real i_clip = 50e-6 from (0:inf);      // smoothing width of the clip at zero quad current (A)
+    parameter real i_clip = 50e-6 from (0:inf);      // switch pair's current at zero overdrive, the knee of the clip (A)
     parameter real tau = 10e-12 from [0:inf);        // source-node time constant at iq (s)
+    parameter real k_leak = 0.0 from [0:inf);        // conductance beside the switches at the source node, over theirs at iq
     parameter real c_lo = 0.4e-12 from [0:inf);      // capacitance of each LO pin to vss (F)
     parameter real g_lo = 0.0 from [0:inf);          // conductance of each LO pin to vss (S)
     parameter real k_lo = 0.9 from (0:inf);          // LO at the switch gates over LO at the pins
@@ -55,8 +57,7 @@ module islbleed_model(rfp, rfn, lop, lon, ifp, ifn, iref, vdd, vss);
     parameter real a_buf = 0.83 from (0:inf);        // follower gain
     parameter real v_shift = 0.3;                    // follower level shift (V)
 
-    localparam real KS = 1.0e3;                      // volts per ampere on the nodes sp and sn
-    localparam real CS = 1.0e-15;                    // scale of the pole equations on sp and sn
+    localparam real CS = 1.0e-15;                    // scale of the node equations on sp and sn
     localparam real V_SMOOTH = 0.01;                 // rounding of the floor's knee (V)
 
     // x above zero, smoothly: w*ln(1 + exp(x/w))
@@ -71,7 +72,7 @@ module islbleed_model(rfp, rfn, lop, lon, ifp, ifn, iref, vdd, vss);
         end
     endfunction
 
-    real v_g, i_d, v_3, i_p, i_n, tau_p, tau_n, t_lo, i_sp, i_sn, i_outp, i_outn;
+    real v_g, i_d, v_3, w, v_rest, g_rest, g_leak, c_node, t_lo, i_sp, i_sn, i_outp, i_outn;
 
     analog begin
         // pins
@@ -89,19 +90,24 @@ module islbleed_model(rfp, rfn, lop, lon, ifp, ifn, iref, vdd, vss);
         end else
             i_d = gm * v_g;
 
-        // quad currents, held above zero
-        i_p = softplus(iq + 0.5 * i_d, i_clip);
-        i_n = softplus(iq - 0.5 * i_d, i_clip);
+        // switch pairs: iq*softplus(v, w)^2, which is i_clip at zero overdrive and iq at v_rest, near 1
+        w = sqrt(i_clip / iq) / ln(2.0);
+        v_rest = 1.0 + w * ln(1.0 - exp(-1.0 / w));
+        g_rest = 2.0 * iq * (1.0 - exp(-1.0 / w));
+        i_sp = iq * pow(softplus(V(sp), w), 2.0);
+        i_sn = iq * pow(softplus(V(sn), w), 2.0);
 
-        // source-node poles: the switch pair's conductance, and so 1/tau, goes about as the root of its current
-        tau_p = tau * sqrt((iq + i_clip) / (i_p + i_clip));
-        tau_n = tau * sqrt((iq + i_clip) / (i_n + i_clip));
+        // source nodes
+        // A side's node stores the excess of the bleed over M1 while its switches are off, and gives it back
+        // before they conduct again. M1's output conductance and the bleed's, g_leak, take part of it. The
+        // signal current is raised by 1 + k_leak and the capacitance set for tau at rest, so the small-signal
+        // gain and pole stay those that gm and tau were fitted to.
+        g_leak = k_leak * g_rest;
+        c_node = max(tau, 1e-15) * (g_rest + g_leak);
         I(sp) <+ CS * ddt(V(sp));
-        I(sp) <+ CS * (V(sp) - KS * i_p) / max(tau_p, 1e-15);
+        I(sp) <+ CS * (i_sp + g_leak * (V(sp) - v_rest) - iq - 0.5 * (1.0 + k_leak) * i_d) / c_node;
         I(sn) <+ CS * ddt(V(sn));
-        I(sn) <+ CS * (V(sn) - KS * i_n) / max(tau_n, 1e-15);
-        i_sp = V(sp) / KS;
-        i_sn = V(sn) / KS;
+        I(sn) <+ CS * (i_sn + g_leak * (V(sn) - v_rest) - iq + 0.5 * (1.0 + k_leak) * i_d) / c_node;
 
         // commutation: outp takes the p side while lop is high and the n side while it is low
         t_lo = tanh(k_lo * V(lop, lon) / v_x);

@@ -7,10 +7,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from islbleed import model
+from islbleed import model, model_runs
 from islbleed.measure import MeasurementError
 
-VERILOG_A = Path(__file__).resolve().parent.parent / "model" / "islbleed.va"
+ROOT = Path(__file__).resolve().parent.parent
+VERILOG_A = ROOT / "model" / "islbleed.va"
 
 
 def test_card_names_every_parameter_of_the_verilog_a_model():
@@ -151,3 +152,68 @@ def test_width_for_efficiency_inverts_the_switching_efficiency():
     assert model.width_for_efficiency(0.36, model.switching_efficiency(0.36, 0.15)) == pytest.approx(0.15, rel=1e-6)
     with pytest.raises(MeasurementError):
         model.width_for_efficiency(0.36, 1.02)
+
+
+def test_knee_width_gives_the_clip_current_at_zero_overdrive():
+    # the pair carries softplus(0, w)^2 = (w*ln 2)^2 of I_q there
+    assert (model.knee_width(0.05) * math.log(2.0)) ** 2 == pytest.approx(0.05, rel=1e-9)
+    assert model.knee_width(0.05) == pytest.approx(0.3226, rel=1e-3)
+    with pytest.raises(MeasurementError):
+        model.knee_width(-0.05)
+
+
+@pytest.mark.parametrize("k_leak", [0.0, 0.3])
+def test_source_node_passes_a_small_signal_through_its_pole(k_leak):
+    tau, frequency = 20e-12, 2.46e9
+    _, amplitude = model.source_node(0.01, tau, 0.05, k_leak, frequency)
+    pole = 1.0 / math.sqrt(1.0 + (2.0 * math.pi * frequency * tau) ** 2)
+    print(f"leak {k_leak}: small-signal share {amplitude / 0.01:.5f} against the pole's {pole:.5f}")
+    assert amplitude / 0.01 == pytest.approx(pole, rel=1e-3)
+
+
+def test_source_node_without_a_leak_gives_back_what_it_stores():
+    # cut off for part of each period, yet the mean stays at I_q
+    mean, amplitude = model.source_node(1.5, 20e-12, 0.05, 0.0, 2.46e9)
+    assert mean == pytest.approx(1.0, abs=1e-4)
+    assert 1.0 < amplitude < 1.5
+
+
+def test_source_node_leak_lifts_the_mean_as_a_quasi_static_square_law():
+    # A square law with k_leak = 1 and no capacitance lifts the mean by r^2/8 * k/(1 + k) = r^2/16.
+    mean, _ = model.source_node(0.2, 0.0, 1e-4, 1.0, 2.46e9)
+    print(f"mean rise {mean - 1.0:.6f} against 0.0025")
+    assert mean - 1.0 == pytest.approx(0.0025, rel=0.01)
+
+
+def test_leak_fit_recovers_k_leak():
+    ratio, tau, frequency = 1.25, 20e-12, 2.46e9
+    rise = model.source_node(ratio, tau, 0.05, 0.2, frequency)[0] - 1.0
+    found = model.fit_leak(ratio, rise, tau, 0.05, frequency)
+    print(f"mean rise {rise:.4f} of I_q gives k_leak {found:.4f} against 0.2")
+    assert rise > 0.01
+    assert found == pytest.approx(0.2, rel=0.01)
+    assert model.fit_leak(ratio, 0.0, tau, 0.05, frequency) == 0.0
+
+
+@pytest.mark.parametrize("ratio, rise, clip_share", [
+    (1.25, -0.02, 0.05),         # the mean fell
+    (1.25, np.nan, 0.05),        # no reading
+    (-1.25, 0.02, 0.05),         # a negative signal ratio
+    (1.25, 5.0, 0.05),           # beyond any leak
+    (1.25, 0.02, 0.0),           # no knee
+])
+def test_leak_fit_rejects_garbled_input(ratio, rise, clip_share):
+    with pytest.raises(MeasurementError):
+        model.fit_leak(ratio, rise, 20e-12, clip_share, 2.46e9)
+
+
+def test_clip_run_holds_the_outputs_inside_the_core():
+    text = (ROOT / "cells" / "islbleed.spice").read_text()
+    lines = model_runs.hold_outputs(text, 0.99).splitlines()
+    core = lines.index(next(line for line in lines if line.startswith(".subckt islbleed_core")))
+    end = lines.index(".ends islbleed_core")
+    for name in ("outp", "outn"):
+        assert core < lines.index(f"vhold_{name} {name} vss dc 0.99") < end
+    without_quad = "\n".join(line for line in text.splitlines() if not line.startswith("xquad "))
+    with pytest.raises(MeasurementError):
+        model_runs.hold_outputs(without_quad, 0.99)
