@@ -519,17 +519,17 @@ CONFIG BENCH --corner C --samples 0``, and ``--samples 30`` for the offset, with
 configuration with and without its ``extracted`` keys). The CPU time is that of ngspice alone on the gain
 testbench's deck at tt, rerun in its run folder on an otherwise loaded machine.
 
-=========================================  ================  ================
-Figure (revision 3, extracted)             One per finger    Folded
-=========================================  ================  ================
-Conversion gain at tt (dB)                 13.656            13.656
-Conversion gain at ss_hot (dB)             12.586            12.586
-Conversion gain at ff_hot with 1.62 V (dB) 12.059            12.059
-Input P1dB at ss_hot (dBm)                 -11.949           -11.949
-IF offset at tt, 3 sigma of 30 (mV)        -14.90 to 15.25   -18.64 to 21.15
-Quad current mismatch at tt (sigma/mean)   0.0105            0.0099
-CPU time of one gain run (s)               112.1             9.1
-=========================================  ================  ================
+==========================================  ================  ================
+Figure (revision 3, extracted)              One per finger    Folded
+==========================================  ================  ================
+Conversion gain at tt (dB)                  13.656            13.656
+Conversion gain at ss_hot (dB)              12.586            12.586
+Conversion gain at ff_hot with 1.62 V (dB)  12.059            12.059
+Input P1dB at ss_hot (dBm)                  -11.949           -11.949
+IF offset at tt, 3 sigma of 30 (mV)         -14.90 to 15.25   -18.64 to 21.15
+Quad current mismatch at tt (sigma/mean)    0.0105            0.0099
+CPU time of one gain run (s)                112.1             9.1
+==========================================  ================  ================
 
 Gain and P1dB agree to the printed digit. The offset does not, because each folded instance draws one
 threshold where its fingers drew one each, so the 30 samples are other parts. Over 300 samples the
@@ -583,8 +583,9 @@ ss_cold).
 What is left at ss_cold
 -----------------------
 
-Revision 4 leaves input_p1db at ss_cold at -12.69 dBm (the one-corner run above), 0.69 dB short, with
-about 14.3 dB of gain there against 12.2 dB at ff_hot with 1.62 V. The bound is restated here with
+Revision 4 leaves input_p1db at ss_cold at -12.69 dBm (the one-corner run above, and the same in the
+README's CI run), 0.69 dB short, with
+14.24 dB of gain there against 12.23 dB at ff_hot with 1.62 V (clean-clone CI run of dca1e63). The bound is restated here with
 consistent terms (design review, P1). With the printed terms (M1's floor 0.29 V, switch margin 0.13 V,
 MPL 0.19 V) the 1.62 V stack leaves 0.505 V a side, a ceiling of 12.8 dB at ss_cold. The 0.13 V switch
 margin is the 85 C figure, and at -40 C it is about 0.085 V. The transistors themselves, at 0.96 dB of
@@ -610,20 +611,18 @@ copies of the configurations with the crossings added, and leaves the locked cor
 block testbenches run on signoff's own extraction of each block and the mixer on the folded core. The
 figures below are from one run of it on revision 4.
 
-=================  =====================  ========  ========  =========  ========  ======  ==========
-Crossing           Process, supply,       Divider   Bleed     Quad pole  Gain      Supply  P1dB
-                   temperature, passives  alpha     drain fF  MHz        dB        mA      dBm
-=================  =====================  ========  ========  =========  ========  ======  ==========
-x_ss_cold_low      ss, 1.62 V, -40 C, low 0.573     36.2      130.0      13.35     6.40    -11.96
-x_ff_hot_lv        ff, 1.62 V, 85 C, low  0.573     37.2      125.5      12.23     6.55
-x_ff_hot_lv_high   ff, 1.62 V, 85 C, high 0.594     37.6      91.5       13.14     5.02
-x_ss_hot_hv_low    ss, 1.98 V, 85 C, low  0.573     38.0      122.8      11.99     6.84
-x_ss_hot_lv_low    ss, 1.62 V, 85 C, low  0.573     38.3      121.3      11.48     6.40
-x_ff_cold_hv_high  ff, 1.98 V, -40 C,     0.595     36.6      104.0      15.45     5.42
-                   high
-x_ff_cold_lv_high  ff, 1.62 V, -40 C,     0.595     35.9      102.2      14.94     4.99    -13.47
-                   high
-=================  =====================  ========  ========  =========  ========  ======  ==========
+=================  =======================  ========  ========  =========  ========  ======  =======
+Crossing           Process, supply,         Divider   Bleed     Quad pole  Gain      Supply  P1dB
+                   temperature, passives    alpha     drain fF  MHz        dB        mA      dBm
+=================  =======================  ========  ========  =========  ========  ======  =======
+x_ss_cold_low      ss, 1.62 V, -40 C, low   0.573     36.2      130.0      13.35     6.40    -11.96
+x_ff_hot_lv        ff, 1.62 V, 85 C, low    0.573     37.2      125.5      12.23     6.55
+x_ff_hot_lv_high   ff, 1.62 V, 85 C, high   0.594     37.6      91.5       13.14     5.02
+x_ss_hot_hv_low    ss, 1.98 V, 85 C, low    0.573     38.0      122.8      11.99     6.84
+x_ss_hot_lv_low    ss, 1.62 V, 85 C, low    0.573     38.3      121.3      11.48     6.40
+x_ff_cold_hv_high  ff, 1.98 V, -40 C, high  0.595     36.6      104.0      15.45     5.42
+x_ff_cold_lv_high  ff, 1.62 V, -40 C, high  0.595     35.9      102.2      14.94     4.99    -13.47
+=================  =======================  ========  ========  =========  ========  ======  =======
 
 Every block's own row holds at every crossing. x_ff_hot_lv is the project row
 conversion_gain_fast_low_supply, met. The slow, hot process with low passives still misses 12 dB, by
@@ -638,3 +637,51 @@ reason as at ss_cold: the gain is 2.7 dB above the least gain at 1.62 V and the 
 swing. At the slow process, -40 C and low passives, P1dB is -11.96 dBm. The supply current exceeds 6 mA
 at the four crossings with low resistors, because iref follows 1/R of res_high_po, and supply_current
 binds at tt only.
+
+Model: source nodes that store the excess
+-----------------------------------------
+
+The model's P1dB sat 0.8 to 1.0 dB below the transistors' at ss_hot (model compression with the clip
+ratio above 1, above). The cause was not the clip's width: narrowing it made the error worse (-0.44 to
+-0.65 dB on the schematic). The clip sat ahead of a pole whose time constant followed the clipped
+current, and in each trough that time constant grew, so the pole held the side's current high, lifted its
+mean and cut its fundamental.
+
+The model now carries the quad current of each side into a source node. Each switch pair draws
+``iq*softplus(v, w)^2`` from its node, a square law in its overdrive with a knee that passes I_q/20 at
+zero overdrive, and the node's capacitance is set for the fitted time constant at rest. While a side's
+switches are off its node stores the excess of the bleed over M1 and gives it back before they conduct
+again. M1's and the bleed's output conductance take part of it as a leak, k_leak times the pair's
+conductance at rest, and the signal current is raised by 1 + k_leak, so the small-signal gain and pole
+stay those that gm and tau were fitted to. k_leak comes from a block run of its own (the clip run of the
+model bench): the quad with its outputs held at their running level, the LO running, and a test current
+at dp and dn of 25 uA and then 1.5 times I_q a side. A lossless node would hold the quad's mean current at
+I_q, so the rise of the mean under the large current is what M1 and the bleed took. It fits 0.054 to
+0.075 over the corners.
+
+=========  ==================  ==================
+Corner     model_p1db before   model_p1db after
+=========  ==================  ==================
+tt         -0.35 dB            +0.18 dB
+ss_hot     -0.82 dB            -0.01 dB
+ss_cold    -0.62 dB            -0.03 dB
+ff_hot     -0.24 dB            +0.38 dB
+=========  ==================  ==================
+
+These are one-corner runs of ``signoff sim signoff/islbleed.toml model_p1db --corner C`` on revision 4
+with the folded extraction, before and after the change. model_gain moved by less than 0.001 dB at every
+corner. In trial runs on the card fitted at ss_hot, the knee width moved the error by +0.12 to -0.05 dB over 0.2 to 0.8
+times I_q/20 and k_leak from 0 to 0.4 by under 0.01 dB, so storing the excess is what closed the gap.
+
+Third-order intercept of the transistors
+----------------------------------------
+
+``make records`` now runs the record's two tones (2.445 and 2.446 GHz, -35, -30 and -25 dBm each, LO at
+2.44 GHz and 0.8 V peak-to-peak) on the transistors as well as on the model, at tt on the folded
+extraction. The transistors give -1.30, -1.15 and -1.17 dBm and the model +1.25, +1.20 and +1.01 dBm,
+2.2 to 2.6 dB above them. The model's third-order term g3 is fitted on the transconductor alone, while
+the transistors' third-order products also come from the switching quad and the source nodes, whose
+weak nonlinearity the model holds only in its large-signal terms (the stored node and the floor and
+ceiling). The datasheet therefore publishes the transistors' IIP3, and the model's IIP3 record is kept
+beside it but not published as the mixer's. Its gain and compression records stand, because the model is
+held to the transistors on both.

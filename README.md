@@ -14,8 +14,9 @@ simulations of the extracted core at each corner and is held to the transistors 
 input compression. It runs the records that are too long for CI.
 
 Only `SIGNOFF PASS`, the last line of a `signoff run`, means signed off. This revision is not signed
-off: the models configuration ends in `SIGNOFF OPEN`, with the open items in `signoff/pending`, and it
-cannot pass the release bars while input_p1db stands at ss_cold.
+off: the models configuration ends in `SIGNOFF OPEN`, with input_p1db at ss_cold open in
+`signoff/pending`, where the locked limits mark it out of reach, and under the release bars it ends in
+`SIGNOFF FAIL` (Release run, below). The three drawn blocks' own configurations end in `SIGNOFF PASS`.
 
 ```
  rfp,rfn ──Cc──┬─ gm_stage ─ dp,dn ─┬─ quad ─ outp,outn ─┬─ if_buffer ─ ifp,ifn ── 2 pF each
@@ -29,60 +30,72 @@ cannot pass the release bars while input_p1db stands at ss_cold.
 ## Results
 
 Every figure below is from `signoff run signoff/islbleed.toml` in the clean-clone CI run of commit
-81c0575 (`.ci/run`, wall time in the table under Setting up), which is revision 3 of the design. Later
-commits change only documents, the model records and the wording of the pending list. gm_stage, bleed and quad are simulated from their extracted layouts
-(capacitance only) and the IF buffer and bias block from their schematics. signoff's own table labels
-such mixed runs "on the schematic"; its netlists folder shows the three drawn blocks as extracted. Gain
-and compression are taken with RF at 2.445 GHz and a 2.44 GHz LO, giving a 5 MHz IF, and are referred to
-the differential voltage at the RF pins.
+dca1e63 (`.ci/run`, wall time in the table under Setting up), which is revision 4 of the design. Later
+commits change only documents. gm_stage, bleed and quad are simulated from the project's folded
+extraction of their layouts (`make extract`, capacitance only) and the IF buffer and bias block from
+their schematics. signoff's own table labels such mixed runs "on the schematic". Gain and compression
+are taken with RF at 2.445 GHz and a 2.44 GHz LO, giving a 5 MHz IF, and are referred to the
+differential voltage at the RF pins.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| function_typical, gain from a supply ramp (dB) | ≥ 12 | 13.61 |  |  |  | met |
-| function, gain from a supply ramp (dB) | ≥ 12 | 13.61 | 12.42 | 14.41 | 12.56 | met |
-| conversion_gain (dB) | ≥ 12 | 13.66 | 12.59 | 14.48 | 12.58 | met |
-| if_bandwidth (MHz) | ≥ 20 | 93.3 | 76.1 | 83.2 | 107.7 | met |
-| input_p1db (dBm) | ≥ −12 | -11.45 | -11.95 | -13.19 | -9.90 | met at tt, ss_hot and ff_hot; missed at ss_cold, pending |
-| input_noise, estimate (nV/√Hz) | ≤ 10 | 7.17 |  |  |  | met |
-| input_noise_stretch, estimate (nV/√Hz) | ≤ 6 | 7.17 |  |  |  | missed (stretch) |
-| supply_current (mA) | ≤ 6 | 5.86 |  |  |  | met |
-| loop_stability, phase margin (deg) | ≥ 45 | 65.2 | 68.8 | 66.4 | 64.1 | met |
-| if_offset, 3σ span of 30 samples at tt (mV) | ±30 | -14.90 to 15.25 |  |  |  | met |
-| model_gain, model less transistors (dB) | ±1 | +0.46 | +0.54 | +0.53 | +0.41 | met |
-| quad_current_mismatch, σ/mean of I_q over 30 samples | ≤ 0.02 | 0.0105 |  |  |  | met |
-| quad_current_split, σ of (I_qp − I_qn)/I_q over 30 samples | ≤ 0.02 | 0.0049 |  |  |  | met |
-| conversion_gain_mismatch, worst of 30 samples (dB) | ≥ 12 |  | 12.47 |  |  | met |
-| conversion_gain_fast_low_supply, ff_hot at 1.62 V (dB) | ≥ 12 |  |  |  | 12.06 | met |
-| model_p1db, model less transistors (dB) | ±1 | -0.39 | -0.98 | -0.59 | +0.09 | met |
+| function_typical, gain from a supply ramp (dB) | ≥ 12 | 13.51 |  |  |  | met |
+| function, gain from a supply ramp (dB) | ≥ 12 | 13.51 | 12.27 | 14.16 | 12.75 | met |
+| conversion_gain (dB) | ≥ 12 | 13.56 | 12.45 | 14.24 | 12.78 | met |
+| if_bandwidth (MHz) | ≥ 20 | 93.3 | 76.1 | 83.3 | 107.6 | met |
+| input_p1db (dBm) | ≥ −12 | -11.35 | -11.79 | -12.69 | -10.04 | met at tt, ss_hot and ff_hot; out of reach at ss_cold, pending |
+| input_noise, estimate (nV/√Hz) | ≤ 10 | 7.22 |  |  |  | met |
+| input_noise_stretch, estimate (nV/√Hz) | ≤ 6 | 7.22 |  |  |  | missed (stretch) |
+| supply_current (mA) | ≤ 6 | 5.83 |  |  |  | met |
+| loop_stability, phase margin (deg) | ≥ 45 | 65.2 | 68.8 | 68.3 | 64.1 | met |
+| if_offset, 3σ span of 30 samples at tt (mV) | ±30 | -18.41 to 20.97 |  |  |  | met |
+| model_gain, model less transistors (dB) | ±1 | +0.49 | +0.57 | +0.60 | +0.38 | met |
+| quad_current_mismatch, σ/mean of I_q over 30 samples | ≤ 0.02 | 0.0107 |  |  |  | met |
+| quad_current_split, σ of (I_qp − I_qn)/I_q over 30 samples | ≤ 0.02 | 0.0061 |  |  |  | met |
+| conversion_gain_mismatch, worst of 30 samples (dB) | ≥ 12 |  | 12.28 |  |  | met |
+| conversion_gain_fast_low_supply, ff_hot at 1.62 V (dB) | ≥ 12 |  |  |  | 12.23 | met |
+| input_p1db_met_corners (dBm) | ≥ −12 | -11.35 | -11.79 |  | -10.04 | met |
+| model_p1db, model less transistors (dB) | ±1 | +0.18 | -0.01 | -0.03 | +0.38 | met |
 
 The corners are tt (1.8 V, 27 °C), ss_hot (1.62 V, 85 °C, res and cap high), ss_cold (1.62 V, −40 °C,
 res and cap high) and ff_hot (1.98 V, 85 °C, res and cap low). The noise figure is an estimate from
 .noise with the quad held switched, because ngspice has no periodic noise analysis. The model rows
 compare the Verilog-A model, with parameters from the model bench's block runs at the same corner, with
-the extracted transistors. The last five rows are the project's own: the spread of the mean quad current
+the extracted transistors. The last six rows are the project's own: the spread of the mean quad current
 and of the split between the sides over mismatch, the gain of 30 mismatch samples at ss_hot, the gain at
-ff_hot's process, temperature and passives with a 1.62 V supply, and the model's P1dB against the
-transistors', which must hold before the model's linearity records are published.
+ff_hot's process, temperature and passives with a 1.62 V supply, input_p1db at the three corners where
+it is met, and the model's P1dB against the transistors', which must hold before the model's linearity
+records are published.
+
+Revision 4 feeds the quad gate pedestal from n+ diffusion, whose larger temperature coefficient lowers
+the gate level at cold and whose smaller corner spread raises it at low resistors. The thin margins of
+revision 3 widen: P1dB at ss_hot from 0.05 to 0.21 dB, the fast low-supply gain from 0.06 to 0.23 dB, and
+the model's P1dB at ss_hot from 0.02 to 0.99 dB (the model's source nodes now store the excess of the
+bleed over M1, design notes). P1dB at ss_cold rises from -13.19 to -12.69 dBm.
 
 ## Still pending
 
-`signoff/pending` lists one row of the specification and one project item, and CI prints it:
+`signoff/pending` lists one row of the specification and two project items, and CI prints it:
 
-- **input_p1db at ss_cold.** P1dB is -13.19 dBm there (extracted, the CI run above). The gain at ss_cold is 2.4 dB above the
-  fast, hot corner at 1.62 V, and at that gain the 1.62 V stack (M1's floor, the switches' margin, two
-  output swings and the load source's saturation) is short. Revision 3 meets the row at ss_hot and
-  lifts P1dB at ss_cold by 0.6 dB. The design notes give the causes, four recorded attempts,
-  the compression by mechanism and why a constant-gm bias cannot narrow the spread.
+- **input_p1db at ss_cold, out of reach.** The locked limits mark the row out of reach, so it stays
+  pending and printed with its best figure, -12.69 dBm at ss_cold (extracted, the CI run above). The
+  gain at ss_cold is 14.24 dB, 2.0 dB above ff_hot at 1.62 V, and the 1.62 V stack (M1's floor, the
+  switches' margin, two output swings and the load source's saturation) holds about 13.2 dB there. The
+  one lever found, M1 at about 0.7 of its current at −40 °C, takes the bleed to about 57%, away from the
+  bleed of about 70% that the design centres on. The design notes give the attempts and the bound, and
+  `doc/out_of_reach/` holds a record of each.
 - **crossing_slow_hot_low_passives.** At the slow process and 85 °C with low resistors and capacitors,
-  a crossing that the locked corners do not reach, the gain is 11.42 dB at 1.62 V and 11.93 dB at
-  1.98 V (gain testbench on the extracted core, run outside CI). It waits for the same smaller gain
-  spread.
+  a crossing that the locked corners do not reach, the gain is 11.48 dB at 1.62 V and 11.99 dB at
+  1.98 V (`make crossings`, folded extraction, run outside CI). It waits for a smaller gain spread.
+- **crossing_fast_cold_high_passives_p1db.** At the fast process, −40 °C, high resistors and
+  capacitors and 1.62 V, P1dB is -13.47 dBm with 14.94 dB of gain (`make crossings`). It is the same
+  stack limit as at ss_cold, listed and not mended.
 
 Each drawn block also passes its own configuration (`signoff/gm_stage.toml`, `signoff/bleed.toml`,
 `signoff/quad.toml`) with zero DRC errors in KLayout's and Magic's rules, an LVS match, and one row on
-the extracted block alone at tt, ss_hot and ff_hot:
+the block alone, simulated on signoff's own extraction at tt, ss_hot and ff_hot (the CI run above):
 
-| Block | Row | Limit | Worst | Area |
+| Block | Row | Limit | Range | Area |
 |---|---|---|---|---|
 | gm_stage | gm_stage_divider, RF at the M1 gates over RF at the pins | 0.55 to 0.60 | 0.573 to 0.595 | 2712 µm² |
 | bleed | bleed_drain_capacitance at one drain (fF) | ≤ 40 | 37.0 to 38.6 | 807 µm² |
@@ -96,11 +109,25 @@ model's block runs simulate the core and cannot see that slip, so model_gain cat
 
 ## Release run
 
-`signoff run CONFIG --release` applies the release bars, under which an open item fails. It was last
-run on revision 2 (commit b8e2517), where the models configuration ended in `SIGNOFF FAIL` on its two
-pending rows and each drawn block's configuration in `SIGNOFF PASS`. It was not run on revision 3. With
-input_p1db still standing at ss_cold and not marked out of reach, the models configuration cannot pass
-the release bars, so no release can be cut.
+`make release` runs `signoff run CONFIG --release` on every configuration in `signoff/`, under which
+an open item fails unless the locked limits mark it out of reach. It was run once on commit dca1e63, in
+the clean clone of the CI run above (262 s):
+
+| Configuration | Verdict |
+|---|---|
+| `signoff/bleed.toml` | SIGNOFF PASS |
+| `signoff/gm_stage.toml` | SIGNOFF PASS |
+| `signoff/quad.toml` | SIGNOFF PASS |
+| `signoff/islbleed.toml` | SIGNOFF FAIL, on input_p1db alone |
+
+The models configuration fails because signoff reads each entry of the row's `out_of_reach` list as the
+path of a file that records an attempt ("out_of_reach of input_p1db: there is no file attempt 1,
+revision 2 with the quad gate level 40 mV lower: ..."), and the locked limits list the attempts as
+sentences. Every other check of that configuration passed, its two faults among them. The records that
+such a list can name are in `doc/out_of_reach/` (three attempts and the bound), and revision 4 is a
+fourth attempt with a better figure. Only the owner of the locked limits can change the list, so no
+release can be cut until it names files. The clone had no locked limits beside it, so its lock check was
+not applicable. `signoff lock` in the work tree, which has them, compares the copy as unchanged.
 
 ![Gain against input level](doc/compression.png)
 
@@ -113,7 +140,7 @@ the release bars, so no release can be cut.
 You need the machine's `signoff` sign-off tool, ngspice, Magic, OpenVAF and the SKY130 PDK under
 `$PDK_ROOT`, and Python 3 with `venv`. The Makefile makes a virtual environment with numpy, scipy, matplotlib and pytest.
 
-Run the main job, the whole mixer from a supply ramp at the typical corner:
+Run the main job, the whole mixer from a supply ramp at the typical corner (it builds the venv, the layouts and their extraction first, about 90 s on a fresh clone):
 
     make demo
 
@@ -122,29 +149,37 @@ Pass the tests, the whole sign-off run and the pending list, as CI does:
     make check
 
 `make layout` builds the GDS of the drawn blocks (gm_stage, bleed and quad) from their Magic scripts in
-`layout/`, into `build/gds/`, and `make model` compiles the Verilog-A model with OpenVAF into
-`build/model/`. `make records` fits the model at tt with the model bench, then runs gain against LO
-amplitude, P1dB against RF frequency and IIP3 on it, and copies the results to `doc/records/`. The
-datasheet gives them. While you design, `make blocks` runs the one-corner testbenches of the IF
-buffer, gm_stage and quad at tt, and `signoff sim signoff/islbleed.toml BENCH --corner tt` runs one
-sign-off testbench at one corner. `python doc/plots.py` and `$PYTHON_EXE doc/layout_pictures.py` (which needs the klayout module) remake the
-curves and layout pictures from a finished run and the committed records.
+`layout/`, into `build/gds/`. `make extract` extracts each of them with Magic (capacitance only) and folds
+each set of parallel fingers into one instance with one finger's width and m and mult set to the finger
+count, into `build/extract/`; the models configuration simulates these netlists. `make model` compiles the
+Verilog-A model with OpenVAF into `build/model/`. `make records` fits the model at tt with the model bench,
+then runs gain against LO amplitude, P1dB against RF frequency and IIP3 on it, runs the same two-tone IIP3
+on the transistors, and copies the results to `doc/records/`. `make crossings` runs the block, gain and
+supply testbenches at seven crossings of process, supply, temperature and passives outside the locked
+corners, and compression at two of them, into `build/crossings/`. `make release` runs every configuration
+under the release bars. The datasheet gives the records. While you design, `make blocks` runs the
+one-corner testbenches of the IF buffer, gm_stage and quad at tt, and `signoff sim signoff/islbleed.toml
+BENCH --corner tt` runs one sign-off testbench at one corner. `python doc/plots.py` and `$PYTHON_EXE
+doc/layout_pictures.py` (which needs the klayout module) remake the curves and layout pictures from a
+finished run and the committed records.
 
 `make check` is the project's test command, and `.ci/run` calls it on a clean clone. It runs the tests,
-builds the layouts, and runs `signoff run` whole on every configuration in `signoff/`. The CI wall times
-on an 8-core machine are recorded below. The extracted core holds each finger as its own device, which
-makes each transient about eight times as costly as on the schematic.
+builds and extracts the layouts, and runs `signoff run` whole on every configuration in `signoff/`. The CI
+wall times on an 8-core machine are recorded below. The kit's own extraction holds each finger as its own
+device, about 290 transistors in the drawn core, which made each transient about twelve times as costly as
+the folded extraction that revision 4 simulates.
 
 | Run | Wall time |
 |---|---|
 | first cut, schematic, 8 cores | 163 s, of which the sign-off run is about 100 s |
 | revision 2, extracted core, 8 cores, transients at a 10 ps maximum step | 2187 s, over the 30 minutes that CI aims at |
 | revision 2, extracted core, 8 cores, transients at a 20 ps maximum step | 1238 s |
-| with the model and model compression benches, the LO fault and the fast low-supply row (the results above, b8e2517) | 1868 s, 68 s over the 30 minutes that CI aims at |
+| with the model and model compression benches, the LO fault and the fast low-supply row (b8e2517) | 1868 s, 68 s over the 30 minutes that CI aims at |
 | the same content, 42a673d | 2329 s, of which the models configuration's spec group took 1954 s against 1604 s in the run above |
 | the same figures, f0942a5 | 2471 s, of which the models configuration's spec group took 2087 s |
 | revision 3 with the load sources at 52 uA, fd8347e | 3519 s, failed on model_p1db at ss_hot (design notes); other simulations shared the machine for part of the run |
-| revision 3, 81c0575 (the results above) | 3553 s; the crossed-corner runs and `make records` shared the machine for part of the run |
+| revision 3, 81c0575 | 3553 s; the crossed-corner runs and `make records` shared the machine for part of the run |
+| revision 4 on the folded extraction, dca1e63 (the results above) | 330 s for the whole `.ci/run`, of which `make check` took 325 s and the models configuration's spec group 185 s, on an otherwise idle machine |
 
 ## Pins
 
@@ -161,10 +196,10 @@ makes each transient about eight times as costly as on the schematic.
 | Path | Contents |
 |---|---|
 | `cells/` | one block a file (`gm_stage`, `bleed`, `quad`, `if_buffer`, `bias`) and the top level `islbleed.spice` |
-| `layout/` | Magic scripts of the drawn blocks, which place the kit's device generators and wire them |
+| `layout/` | Magic scripts of the drawn blocks, which place the kit's device generators and wire them, and the capacitance extraction script |
 | `model/` | the Verilog-A model |
-| `benches/` | ngspice testbenches, their post-scripts in `benches/post/`, the noise, loop, model and model compression command benches, the model records, block testbenches in `benches/blocks/` and the drawn blocks' own testbenches in `benches/layout/` |
-| `islbleed/` | measurement code used by the post-scripts and command benches, and the model's fits and block runs |
+| `benches/` | ngspice testbenches, their post-scripts in `benches/post/`, the noise, loop, model and model compression command benches, the records, the crossed-corner runs, the fold's mismatch check, block testbenches in `benches/blocks/` and the drawn blocks' own testbenches in `benches/layout/` |
+| `islbleed/` | measurement code used by the post-scripts and command benches, the model's fits and block runs, and the finger fold of the extraction |
 | `signoff/` | the models configuration of the whole mixer, one analog configuration for each drawn block, the locked limits and the pending list |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | datasheet, design review, design notes, the model records in `doc/records/`, and the generators of the curves and layout pictures |
+| `doc/` | datasheet, design review, design notes, the records in `doc/records/`, the records of the input_p1db attempts in `doc/out_of_reach/`, and the generators of the curves and layout pictures |
