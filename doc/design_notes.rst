@@ -575,10 +575,10 @@ fourth attempt found worth 0.3 dB at ss_hot but could not afford. Variant b, rev
 margins at 0.2 dB or more: P1dB at ss_hot is 0.21 dB above -12 dBm and the fast low-supply gain 0.23 dB
 above 12 dB. Variant c takes the fast low-supply margin to 0.17 dB. In variant b the least gain of 30
 mismatch samples at ss_hot is 12.28 dB, the model's P1dB is 0.83 dB below the transistors' at ss_hot
-(``model_p1db``, before the model's clip below), and the loop, noise, supply and start-up testbenches
-of variant a at their worst corners moved by less than their printed digits allow to matter (phase
-margin 64.2 and 67.1 deg at ff_hot and ss_cold, 7.16 nV/rtHz, 5.86 mA, start-up gain 14.26 dB at
-ss_cold).
+(``model_p1db``, before the model's source nodes below). The loop, noise, supply and start-up
+testbenches of variant a stayed where revision 3 had them: phase margins of 64.2 and 67.1 deg at ff_hot
+and ss_cold, 7.16 nV/rtHz and 5.86 mA at tt, and a start-up gain of 14.26 dB at ss_cold. The README's CI
+run gives every row of revision 4 at every corner.
 
 What is left at ss_cold
 -----------------------
