@@ -272,19 +272,19 @@ temperature and passives that the locked corners do not cover, on the extracted 
 ``signoff sim CONFIG BENCH --corner C --samples 0`` on scratch copies of the configurations with the
 crossings added. The locked corners were not changed.
 
-=================  ====================  ========  ========  ===========  ========  ==========
-Crossing           Process, supply,      Divider   Bleed     Quad pole    Gain      Supply
-                   temperature, passives alpha     drain fF  MHz          dB        mA
-=================  ====================  ========  ========  ===========  ========  ==========
-x_ss_cold_low      ss, 1.62 V, -40 C,    0.574     36.2      113.3        13.52     6.47
+=================  =====================  ========  ========  ===========  ========  ==========
+Crossing           Process, supply,       Divider   Bleed     Quad pole    Gain      Supply
+                   temperature, passives  alpha     drain fF  MHz          dB        mA
+=================  =====================  ========  ========  ===========  ========  ==========
+x_ss_cold_low      ss, 1.62 V, -40 C,     0.574     36.2      113.3        13.52     6.47
                    low
-x_ff_hot_lv        ff, 1.62 V, 85 C, low 0.576     37.2      109.7        11.70     6.61
-x_ff_hot_lv_high   ff, 1.62 V, 85 C,     0.593     37.6      84.7         12.78     5.16
+x_ff_hot_lv        ff, 1.62 V, 85 C, low  0.576     37.2      109.7        11.70     6.61
+x_ff_hot_lv_high   ff, 1.62 V, 85 C,      0.593     37.6      84.7         12.78     5.16
                    high
-x_ss_hot_hv_low    ss, 1.98 V, 85 C, low 0.576     38.0      106.7        12.16     6.91
-x_ff_cold_hv_high  ff, 1.98 V, -40 C,    0.593     36.6      92.6         14.93     5.60
+x_ss_hot_hv_low    ss, 1.98 V, 85 C, low  0.576     38.0      106.7        12.16     6.91
+x_ff_cold_hv_high  ff, 1.98 V, -40 C,     0.593     36.6      92.6         14.93     5.60
                    high
-=================  ====================  ========  ========  ===========  ========  ==========
+=================  =====================  ========  ========  ===========  ========  ==========
 
 Every block row holds. The conversion gain misses 12 dB at x_ff_hot_lv, which is ff_hot at 1.62 V:
 M1's Gm falls 0.23 dB with dp 12 mV lower, the switching efficiency 0.16 dB and the follower 0.15 dB. The
