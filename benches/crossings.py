@@ -4,7 +4,7 @@ usage: python benches/crossings.py OUTDIR
 
 Writes scratch copies of the configurations into OUTDIR with the crossings added as corners, then runs
 each block's shortest testbench and the mixer's gain and supply testbenches at every crossing, and
-compression at the two 1.62 V crossings of highest gain. The locked corners are left as they are.
+compression at every 1.62 V crossing. The locked corners are left as they are.
 Each run's figures go to OUTDIR/crossings.csv, and a run that fails makes the command exit 1 after the
 others have run.
 """
@@ -26,7 +26,7 @@ CROSSINGS = {
     "x_ff_cold_hv_high": ("ff", 1.98, -40, "high"),
     "x_ff_cold_lv_high": ("ff", 1.62, -40, "high"),
 }
-COMPRESSION = ["x_ff_cold_lv_high", "x_ss_cold_low"]
+COMPRESSION = [name for name, (_, vdd, _, _) in CROSSINGS.items() if vdd == 1.62]
 
 # configuration, testbench, figure
 BLOCKS = [("gm_stage", "gm_stage", "alpha"), ("bleed", "bleed", "drain_ff"), ("quad", "quad", "pole_mhz")]

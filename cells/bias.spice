@@ -38,15 +38,12 @@ xmplr vbl vbl lr vdd sky130_fd_pr__pfet_01v8 w=120 l=1 nf=8 ad=17.4 as=21.75 pd=
 xrlr vdd lr vss sky130_fd_pr__res_high_po_2p85 l=2.44   $ one MPL source unit
 
 * quad gate level
-* The replica runs at the quad's current density on a pedestal of about 0.27 V at ss_hot. The running LO
-* lifts the mean source node by about 70 mV over this, which leaves the on switch its margin at the trough
-* of the output swing at 1.62 V.
+* The replica runs at the quad's current density on a poly drop of 0.29 V. The running LO lifts the mean
+* source node by about 70 mV over this, which puts the mean dp near 0.37 V and leaves the on switch
+* its margin at the trough of the output swing at 1.62 V.
 xmpv vlo pfeed vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145   $ 45 uA
 xm3l vlo vlo vx vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.3 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 nrd=0.02417 nrs=0.02417   $ two quad fingers
-* The pedestal is n+ diffusion fed with a 1/R of poly current. Its larger temperature coefficient takes
-* the gate level about 30 mV down at -40 C, and its smaller corner spread raises it about 40 mV at
-* ff_hot's low resistors, where the gain is least.
-xrx vx vss vss sky130_fd_pr__res_generic_nd w=1 l=53.25   $ 6.3 kohm at 27 C
+xrx vx vss vss sky130_fd_pr__res_high_po_0p69 l=12.95   $ 6.5 kohm
 
 * output common-mode sense
 * Each sense resistor is bypassed so that the amplifier's input capacitance makes no pole in the loop.
