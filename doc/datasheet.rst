@@ -4,7 +4,7 @@ islbleed datasheet
 islbleed downconverts a 2.44 GHz RF signal to a low IF in a double-balanced Gilbert cell whose
 transconductor current is mostly bled past the switching quad. You get at least 12 dB of voltage
 conversion gain into a 2 pF baseband filter input at the four sign-off corners, which span 1.62 to
-1.98 V and -40 to 85 C, and the mixer draws 5.83 mA at tt. The input compression point is -12 dBm or
+1.98 V and -40 to 85 C, and the mixer draws 5.86 mA at tt. The input compression point is -12 dBm or
 more at tt, ss_hot and ff_hot and falls short of it at the slow, cold corner, where it is out of reach of
 this topology (see Open items). The transconductor, bleed and quad are drawn in SKY130. A
 Verilog-A model of the mixer, with its parameters taken from block simulations at each corner, covers
@@ -67,8 +67,7 @@ quad        nfet_01v8_lvt W 96 L 0.3 (four), Cl 3.6 pF, Rb 5 kohm, RL 2.0 kohm, 
             resistance
 if_buffer   native nfet_03v3_nvt W 480 L 0.6, sink nfet_01v8 W 400 L 1                0.25 mA a side
 bias        mirrors, M1 replica for vg, MPL replica for vbl, bleed replica for        about 0.37 mA
-            vbp, quad-gate replica for vlo on an n+ diffusion pedestal,
-            common-mode amplifier and reference
+            vbp, quad-gate replica for vlo, common-mode amplifier and reference
 ==========  ========================================================================  ====================
 
 The currents are from the schematic's operating point at tt with the LO at rest. With the LO running the
@@ -95,40 +94,36 @@ at the RF pins, with RF at 2.445 GHz and a 5 MHz IF. The headroom rows are the l
 ====================================== ======== ======== ======== ======== ========
 Figure                                 tt       ss_hot   ss_cold  ff_hot   Limit
 ====================================== ======== ======== ======== ======== ========
-Conversion gain (dB)                   13.56    12.45    14.24    12.78    >= 12
-Gain from a supply ramp (dB)           13.51    12.27    14.16    12.75    >= 12
-IF -3 dB bandwidth (MHz)               93.3     76.1     83.3     107.6    >= 20
-Input P1dB (dBm)                       -11.35   -11.79   -12.69   -10.04   >= -12
-Divider ratio alpha                    0.567    0.580    0.579    0.552
-alpha Gm (mS)                          6.53     5.53     6.28     6.86
-Switching efficiency eta               0.694    0.626    0.705    0.685
-I_q, LO running (mA)                   0.738    0.597    0.621    0.889
-Mean quad source node (V)              0.345    0.339    0.306    0.387
-Clip ratio c at -12 dBm                0.94     0.98     1.08     0.82
-Lowest dp at -12 dBm (V)               0.260    0.260    0.220    0.304
-Least on-switch Vds at -12 dBm (V)     0.184    0.172    0.108    0.278
-Lowest quad output at -12 dBm (V)      0.516    0.496    0.399    0.650
-Least MPL Vsd at -12 dBm (V)           0.120    0.121    0.067    0.212
-Lowest follower output at -12 dBm (V)  0.521    0.523    0.338    0.708
-I_q settled within 1% (ns)             334      433      393      290
-Loop phase margin (deg)                65.2     68.8     68.3     64.1
-Loop crossover (MHz)                   10.4     7.3      9.2      11.6
+Conversion gain (dB)                   13.66    12.59    14.48    12.58    >= 12
+Gain from a supply ramp (dB)           13.61    12.42    14.41    12.56    >= 12
+IF -3 dB bandwidth (MHz)               93.3     76.1     83.2     107.7    >= 20
+Input P1dB (dBm)                       -11.45   -11.95   -13.19   -9.90    >= -12
+Divider ratio alpha                    0.567    0.580    0.581    0.551
+alpha Gm (mS)                          6.60     5.62     6.47     6.70
+Switching efficiency eta               0.694    0.626    0.704    0.687
+I_q, LO running (mA)                   0.738    0.597    0.621    0.888
+Mean quad source node (V)              0.360    0.357    0.351    0.363
+Clip ratio c at -12 dBm                0.96     1.00     1.12     0.80
+Lowest dp at -12 dBm (V)               0.273    0.275    0.262    0.281
+Least on-switch Vds at -12 dBm (V)     0.168    0.155    0.082    0.313
+Lowest quad output at -12 dBm (V)      0.512    0.494    0.408    0.662
+Least MPL Vsd at -12 dBm (V)           0.119    0.120    0.069    0.221
+Lowest follower output at -12 dBm (V)  0.518    0.521    0.343    0.718
+I_q settled within 1% (ns)             334      433      391      290
+Loop phase margin (deg)                65.2     68.8     66.4     64.1
+Loop crossover (MHz)                   10.5     7.3      9.7      11.5
 ====================================== ======== ======== ======== ======== ========
 
-The supply current is 5.83 mA at tt (extracted, supply testbench). At ff_hot's process, temperature
-and passives with a 1.62 V supply the gain is 12.23 dB (extracted, gain testbench, the project row
+The supply current is 5.86 mA at tt (extracted, supply testbench). At ff_hot's process, temperature
+and passives with a 1.62 V supply the gain is 12.06 dB (extracted, gain testbench, the project row
 conversion_gain_fast_low_supply).
 
-The quad gate level is the replica switch's Vgs on an n+ diffusion pedestal fed with a 1/R current, so
-it is about 30 mV lower at -40 C than at 85 C and higher at the low resistor corner, which gives the
-switches margin at ss_cold and the gain its margin at ff_hot with 1.62 V.
-
-The slow, cold corner compresses early because its gain is 14.24 dB, 2.0 dB above the fast, hot
+The slow, cold corner compresses early because its gain is 14.48 dB, 2.4 dB above the fast, hot
 corner at 1.62 V. The gain spreads over the corners with RL's resistor corner and temperature and with the
 switching efficiency's temperature, and the fast, hot corner must still hold 12 dB at 1.62 V. At ss_cold
-the on switches keep only 108 mV at the trough of the swing and MPL 67 mV at the crest. The 1.62 V stack
-holds about 13.2 dB of gain there, and the row is out of reach of this topology at the specified bleed
-share (Open items). The design notes give the causes, the attempts and the bound.
+the on switches keep only 82 mV at the trough of the swing and MPL 69 mV at the crest. The 1.62 V
+stack holds about 13.2 dB of gain there, and the row is out of reach of this topology at the specified
+bleed share (Open items). The design notes give the causes, the attempts and the bound.
 
 .. image:: compression.png
 
@@ -140,11 +135,11 @@ ifp - ifn into the 2 pF loads, with the quad held switched (extracted).
 Mismatch
 --------
 
-Over 30 fixed-seed mismatch samples at tt (extracted), the IF offset with the LO running spans -18.4 to
-21.0 mV at 3 sigma, the mean quad current of the two sides spreads by 1.07% (sigma over mean), and the
-split between the sides by 0.61% of I_q (sigma). The common-mode loop holds the mean, and the degenerated
-bleed and M1 pairs hold the split. The gain of 30 samples at ss_hot is 12.28 dB or more. Over 300 samples
-of revision 3 the offset's sigma is 6.7 mV (design notes, folded extraction).
+Over 30 fixed-seed mismatch samples at tt (extracted), the IF offset with the LO running spans -18.6 to
+21.2 mV at 3 sigma, the mean quad current of the two sides spreads by 0.99% (sigma over mean), and the
+split between the sides by 0.55% of I_q (sigma). The common-mode loop holds the mean, and the degenerated
+bleed and M1 pairs hold the split. The gain of 30 samples at ss_hot is 12.44 dB or more. Over 300 samples
+the offset's sigma is 6.7 mV (design notes, folded extraction).
 
 Noise
 -----
@@ -154,7 +149,7 @@ ngspice has no periodic noise analysis and its devices are silent in a transient
 bleed terms are taken at 2.44 GHz and referred through the held path's own gain with both sidebands
 counted. The quad, load, MPL, buffer and bias terms are taken at 100 kHz and referred through the
 conversion gain that the noise testbench measures itself. The source's own noise is excluded. The total
-is 7.22 nV/rtHz at tt (extracted), against at most 10.
+is 7.17 nV/rtHz at tt (extracted), against at most 10.
 
 .. image:: noise.png
 
@@ -207,25 +202,25 @@ These are the parameters at each corner (model bench, extracted block runs, CI r
 =====================================  ========  ========  ========  ========
 Parameter                              tt        ss_hot    ss_cold   ff_hot
 =====================================  ========  ========  ========  ========
-alpha, divider ratio                   0.568     0.580     0.581     0.553
-gm, delivered at the drain ports (mS)  11.11     8.89      10.45     12.04
-g3, third-order term (mA/V^3)          -24.2     -20.0     -26.5     -22.3
-c_rf, RF pin capacitance (fF)          288       313       312       265
-g_rf, RF pin conductance (uS)          195       205       184       202
-iq, quad current a side (mA)           0.736     0.596     0.619     0.887
-i_clip, switch pair knee (uA)          36.8      29.8      30.9      44.4
-tau, source-node pole at iq (ps)       20.4      24.4      20.2      17.8
-k_leak, source-node leak               0.054     0.075     0.060     0.061
+alpha, divider ratio                   0.569     0.581     0.582     0.552
+gm, delivered at the drain ports (mS)  11.23     9.02      10.73     11.79
+g3, third-order term (mA/V^3)          -22.8     -18.4     -23.2     -24.8
+c_rf, RF pin capacitance (fF)          287       312       311       265
+g_rf, RF pin conductance (uS)          195       204       182       203
+iq, quad current a side (mA)           0.736     0.596     0.620     0.887
+i_clip, switch pair knee (uA)          36.8      29.8      31.0      44.3
+tau, source-node pole at iq (ps)       22.0      26.4      24.2      13.8
+k_leak, source-node leak               0.059     0.082     0.066     0.050
 c_lo, LO pin capacitance (fF)          369       369       365       373
-g_lo, LO pin conductance (uS)          47        44        23        69
+g_lo, LO pin conductance (uS)          46        43        22        70
 k_lo, LO at the gates over the pins    0.913     0.922     0.923     0.901
-v_x, commutation width (mV)            144.7     156.1     125.7     164.3
-rl, load resistance (ohm)              1697      1940      1877      1486
-i_load, load current source (mA)       0.324     0.276     0.288     0.363
-c_out, output capacitance (fF)         1005      1079      1018      996
-v_floor, floor level (V)               0.058     0.053     0.017     0.100
-w_floor, floor width (V)               0.182     0.198     0.174     0.195
-w_ceil, ceiling width (V)              0.088     0.092     0.074     0.100
+v_x, commutation width (mV)            143.1     153.7     120.5     166.9
+rl, load resistance (ohm)              1701      1947      1888      1477
+i_load, load current source (mA)       0.325     0.277     0.290     0.360
+c_out, output capacitance (fF)         1003      1076      1014      1001
+v_floor, floor level (V)               0.066     0.063     0.042     0.087
+w_floor, floor width (V)               0.181     0.196     0.170     0.195
+w_ceil, ceiling width (V)              0.088     0.092     0.075     0.100
 a_buf, follower gain                   0.840     0.826     0.843     0.836
 v_shift, follower level shift (V)      -0.073    -0.102    0.013     -0.149
 =====================================  ========  ========  ========  ========
@@ -235,36 +230,36 @@ The model is held to the extracted transistors on two figures, in the same CI ru
 ====================================== ======== ======== ======== ======== ========
 Figure                                 tt       ss_hot   ss_cold  ff_hot   Limit
 ====================================== ======== ======== ======== ======== ========
-Conversion gain, model (dB)            14.05    13.02    14.84    13.15
-Model less transistors, gain (dB)      +0.49    +0.57    +0.60    +0.38    +-1
-Input P1dB, model (dBm)                -11.17   -11.80   -12.72   -9.65
-Model less transistors, P1dB (dB)      +0.18    -0.01    -0.03    +0.38    +-1
+Conversion gain, model (dB)            14.12    13.13    15.02    12.99
+Model less transistors, gain (dB)      +0.46    +0.54    +0.53    +0.41    +-1
+Input P1dB, model (dBm)                -11.25   -11.89   -13.00   -9.49
+Model less transistors, P1dB (dB)      +0.20    +0.06    +0.20    +0.41    +-1
 ====================================== ======== ======== ======== ======== ========
 
-The model's P1dB agrees with the transistors' within 0.03 dB at the 1.62 V corners and lies 0.18 and
-0.38 dB above it at tt and ff_hot. Its gain is 0.4 to 0.6 dB above the transistors' at every corner.
+The model's P1dB lies 0.06 to 0.41 dB above the transistors' at the four corners, and its gain 0.41 to
+0.54 dB above theirs.
 
 Records
 -------
 
 ``make records`` fits the model at tt with the model bench and runs ``benches/records.py`` on its card,
 and runs the two-tone IIP3 on the transistors as well. The results are in ``doc/records/`` and below
-(tt, 1.8 V, revision 4). Every record ran without failure.
+(tt, 1.8 V). Every record ran without failure.
 
 =================================================  ===================================================
 Record                                             Result
 =================================================  ===================================================
-Gain against LO, 0.4 to 1.6 V peak-to-peak         11.88, 13.41, 14.05, 14.34, 14.49, 14.58, 14.63 dB
+Gain against LO, 0.4 to 1.6 V peak-to-peak         11.99, 13.50, 14.12, 14.41, 14.56, 14.64, 14.69 dB
 differential at the source (RF -40 dBm), model     at 0.4, 0.6, 0.8, 1.0, 1.2, 1.4, 1.6 V
-Input P1dB against RF frequency, LO 5 MHz below,   -11.20, -11.19, -11.18, -11.18, -11.17 dBm
+Input P1dB against RF frequency, LO 5 MHz below,   -11.28, -11.27, -11.27, -11.26, -11.25 dBm
 model                                              at 2.40, 2.42, 2.44, 2.46, 2.48 GHz
-IIP3, two tones at 2.445 and 2.446 GHz, LO         -1.30, -1.15, -1.17 dBm extrapolated from tones of
+IIP3, two tones at 2.445 and 2.446 GHz, LO         -1.34, -1.20, -1.21 dBm extrapolated from tones of
 2.44 GHz, IF 5 and 6 MHz, extracted (folded)       -35, -30 and -25 dBm each
 =================================================  ===================================================
 
 The model has no element that varies across the band other than its pin admittances and its pole, so its
 P1dB is flat over frequency. It was checked against the transistors at 2.445 GHz only. The IIP3 above is
-the transistors'. The model gives +1.25, +1.20 and +1.01 dBm on the same tones, 2.2 to 2.6 dB higher,
+the transistors'. The model gives +1.20, +1.15 and +0.95 dBm on the same tones, 2.2 to 2.5 dB higher,
 because its third-order term is fitted on the transconductor alone while the quad and the source nodes
 add third-order products in the transistors. The model's IIP3 record (``doc/records/iip3.csv``) is
 therefore not the mixer's figure. The IIP3 lies about 10 dB above the P1dB because the compression is set
@@ -273,12 +268,15 @@ by the output headroom rather than by a smooth third-order term.
 Open items
 ----------
 
-The input compression point is out of reach at ss_cold: -12.69 dBm there (extracted) against -12 dBm.
-The 1.62 V stack holds about 13.2 dB of gain at ss_cold, which has 14.24 dB because the gain spreads
-2.0 dB over the 1.62 V cases, and the one lever found (M1 at about 0.7 of its current at -40 C) would
+The input compression point is out of reach at ss_cold: -13.19 dBm there (extracted) against -12 dBm.
+The 1.62 V stack holds about 13.2 dB of gain at ss_cold, which has 14.48 dB because the gain spreads
+2.4 dB over the 1.62 V cases, and the one lever found (M1 at about 0.7 of its current at -40 C) would
 take the bleed to about 57%, away from the share that the design centres on. The locked limits mark the
-row out of reach, and it stays printed as unmet with its best figure. Outside the locked corners, the
-gain misses 12 dB at the slow process and 85 C with low resistors and capacitors (11.48 dB at 1.62 V and
-11.99 dB at 1.98 V), and P1dB is -13.47 dBm at the fast process, -40 C and high passives with 1.62 V
-(``make crossings``, extracted, folded). All three stand in ``signoff/pending``. The bias block takes
-about 0.02 mA more than its budget, and the supply current at tt is 5.83 mA against 6.
+row out of reach, and it stays printed as unmet with its best figure. Outside the locked corners
+(``make crossings``, extracted, folded), the gain misses 12 dB at the slow process and 85 C with low
+resistors and capacitors (11.42 dB at 1.62 V and 11.93 dB at 1.98 V), and with a 1.62 V supply P1dB is
+-12.23 dBm at the slow process, -40 C and low passives, -12.65 dBm at the fast process, 85 C and high
+passives, and -13.75 dBm at the fast process, -40 C and high passives. All stand in
+``signoff/pending``. P1dB at ss_hot and the gain at ff_hot with 1.62 V hold their limits by 0.05 and
+0.06 dB. The bias block takes about 0.02 mA more than its budget, and the supply current at tt is
+5.86 mA against 6.

@@ -541,17 +541,16 @@ finger's spread over the root of the count (MPL, M1 and the switches). The folde
 the kit's mismatch law and reads the larger offset, so the switch costs offset margin and hides none.
 The if_offset row holds on it.
 
-Revision 4: a quad gate pedestal that falls at cold
-===================================================
+A quad gate pedestal in n+ diffusion (withdrawn)
+================================================
 
-The quad gate level vlo is the replica switch's Vgs on a pedestal, and the pedestal was a res_high_po
-drop of a 1/R current, flat over temperature and resistor corner. Revision 4 draws it in n+ diffusion
-(sky130_fd_pr__res_generic_nd, tc1 1.42e-3/K against 0.51e-3/K, corner spread +-10% against +14/-15%).
-Fed with the same 1/R current, its drop falls about 11% from 85 C to -40 C and rises about 15% at the
-low resistor corner with the fast process. The gate level therefore falls at ss_cold, where the
-switches need margin, and rises at ff_hot, where the gain is least, while ss_hot is set where it is
-wanted. Each variant below ran as ``signoff sim signoff/islbleed.toml BENCH --corner C --samples 0`` on
-the folded extraction, on a trial copy of the bias block.
+The quad gate level vlo is the replica switch's Vgs on a pedestal, a res_high_po drop of a 1/R current,
+flat over temperature and resistor corner. The design review's lever P4 was tried as a pedestal in n+
+diffusion (sky130_fd_pr__res_generic_nd, tc1 1.42e-3/K against 0.51e-3/K, corner spread +-10% against
++14/-15%), fed with the same current. At the operating point its drop fell from 0.271 V at ss_hot to
+0.231 V at ss_cold and rose by about 25 mV at ff_hot's low resistors against the poly pedestal, which
+moved the source nodes the same way. Each variant below ran as ``signoff sim signoff/islbleed.toml BENCH
+--corner C --samples 0`` on the folded extraction, on a trial copy of the bias block.
 
 =====================================  ==========  ==========  ==========  ==========
 Figure (extracted, folded)             Revision 3  a           b           c
@@ -569,29 +568,46 @@ Gain at ff_hot (dB)                    12.58       12.90       12.78       12.70
 Gain at ff_hot with 1.62 V (dB)        12.06       12.35       12.23       12.17
 =====================================  ==========  ==========  ==========  ==========
 
-Variant a leaves ss_hot where revision 3 had it and gives ss_cold 0.34 dB of P1dB and the fast
-low-supply gain 0.29 dB. That margin then pays for a lower gate level at every corner, which is what the
-fourth attempt found worth 0.3 dB at ss_hot but could not afford. Variant b, revision 4, holds both thin
-margins at 0.2 dB or more: P1dB at ss_hot is 0.21 dB above -12 dBm and the fast low-supply gain 0.23 dB
-above 12 dB. Variant c takes the fast low-supply margin to 0.17 dB. In variant b the least gain of 30
-mismatch samples at ss_hot is 12.28 dB, the model's P1dB is 0.83 dB below the transistors' at ss_hot
-(``model_p1db``, before the model's source nodes below). The loop, noise, supply and start-up
-testbenches of variant a stayed where revision 3 had them: phase margins of 64.2 and 67.1 deg at ff_hot
-and ss_cold, 7.16 nV/rtHz and 5.86 mA at tt, and a start-up gain of 14.26 dB at ss_cold. The README's CI
-run gives every row of revision 4 at every corner.
+Variant a left ss_hot where revision 3 had it and gave ss_cold 0.34 dB of P1dB and the fast low-supply
+gain 0.29 dB. Variant b spent that gain margin on a pedestal 18 mV lower everywhere, and held both thin
+margins at 0.2 dB or more at the four corners (P1dB at ss_hot -11.79 dBm, the fast low-supply gain
+12.23 dB, the least of 30 mismatch samples at ss_hot 12.28 dB). It passed a whole clean-clone CI run
+(commit dca1e63), with P1dB at ss_cold at -12.69 dBm.
 
-What is left at ss_cold
------------------------
+The design review of the change (N1 to N4) withdrew it. The lift at ff_hot comes from the kit's corner
+files, which move the n+ and poly sheets together, while the kit's statistics hold them as independent
+variables. With n+ at its typical sheet and poly at its corner, P1dB at ff, 1.62 V, 85 C and low passives
+fell to -12.59 dBm, and one of 30 mismatch samples at ss_hot to 11.98 dB. An n+ share small enough to
+keep the ratio's 3 sigma (about 13%) inside the 0.05 dB margin at ss_hot would be about a sixth of the
+pedestal, worth about 0.05 dB at ss_cold. The pedestal is res_high_po again, and the design stays at
+revision 3.
 
-Revision 4 leaves input_p1db at ss_cold at -12.69 dBm (the one-corner run above, and the same in the
-README's CI run), 0.69 dB short, with
-14.24 dB of gain there against 12.23 dB at ff_hot with 1.62 V (clean-clone CI run of dca1e63). The bound is restated here with
-consistent terms (design review, P1). With the printed terms (M1's floor 0.29 V, switch margin 0.13 V,
+Thin margins at the hot corners
+-------------------------------
+
+P1dB at ss_hot and the gain at ff_hot with 1.62 V stay close to their limits: -11.95 dBm and 12.06 dB, 0.05 and 0.06 dB of margin in the README's CI run. Both are set
+by the quad gate level and the gain at 1.62 V, against each other: a lower gate level buys P1dB at ss_hot
+and costs gain at ff_hot through the on switch's margin, and every lever recorded so far moves both hot
+corners together. The fourth attempt above gives the single changes (switches of W 128, the gate level
+20 mV lower, the load sources at 52 uA), and the n+ pedestal was the one lever that separated the two
+corners, by a resistor ratio that no corner holds. No other lever was found that costs no row, so the
+margins are left as they are and are printed in every CI run.
+
+The model's P1dB, the third thin margin, now lies within 0.1 dB of the transistors' at ss_hot (model:
+source nodes that store the excess, below).
+
+What is left at ss_cold, restated
+---------------------------------
+
+input_p1db at ss_cold is -13.19 dBm in the README's CI run, with 14.48 dB of gain there against
+12.06 dB at ff_hot with 1.62 V. The bound is restated here with consistent terms (design review, P1). With the printed terms (M1's floor 0.29 V, switch margin 0.13 V,
 MPL 0.19 V) the 1.62 V stack leaves 0.505 V a side, a ceiling of 12.8 dB at ss_cold. The 0.13 V switch
 margin is the 85 C figure, and at -40 C it is about 0.085 V. The transistors themselves, at 0.96 dB of
-P1dB per dB of gain (the model ablations above), put the ceiling at about 13.2 dB. ss_cold therefore
-needs about 1.1 dB less gain, while ff_hot at 1.62 V keeps 12 dB and ss_hot stays at or below its
-present gain.
+P1dB per dB of gain (the model ablations above), put the ceiling at about 13.2 dB. At 85 C, with the
+switch margin at 0.13 V, the ceiling is near 12.8 dB: the fast process with high passives at 1.62 V
+and 85 C has 13.15 dB of gain and misses with -12.65 dBm (crossed corners, below, and design review N3).
+ss_cold therefore needs about 1.3 dB less gain, while ff_hot at 1.62 V keeps 12 dB and ss_hot stays at or
+below its present gain.
 
 The one lever that reaches it (review P5) is a share of M1's current that falls at cold: M1 at about 0.7
 of its present current at -40 C and unchanged at 85 C. The earlier estimate of 0.55 counted only the
@@ -601,42 +617,43 @@ on, and holding 65% instead raises the clip ratio to 1.25 to 1.3, where the mode
 follows the transistors. The row is therefore marked out of reach, with its attempts and bound, and
 stays printed as unmet with its best figure.
 
-Crossed corners on revision 4
------------------------------
+Crossed corners
+---------------
 
 ``make crossings`` (``benches/crossings.py``) runs each block's own testbench and the mixer's gain and
 supply testbenches at seven crossings of process, supply, temperature and passives that the locked
-corners do not cover, and compression at the two 1.62 V crossings of highest gain. It writes scratch
-copies of the configurations with the crossings added, and leaves the locked corners as they are. The
-block testbenches run on signoff's own extraction of each block and the mixer on the folded core. The
-figures below are from one run of it on revision 4.
+corners do not cover, and compression at every 1.62 V crossing. It writes scratch copies of the
+configurations with the crossings added, and leaves the locked corners as they are. The block testbenches
+run on signoff's own extraction of each block and the mixer on the folded core. The figures below are
+from one run of it on revision 3 (commit 3124319). The first run of it compressed at two crossings only,
+and the design review found a third miss among the others (N3).
 
 =================  =======================  ========  ========  =========  ========  ======  =======
 Crossing           Process, supply,         Divider   Bleed     Quad pole  Gain      Supply  P1dB
                    temperature, passives    alpha     drain fF  MHz        dB        mA      dBm
 =================  =======================  ========  ========  =========  ========  ======  =======
-x_ss_cold_low      ss, 1.62 V, -40 C, low   0.573     36.2      130.0      13.35     6.40    -11.96
-x_ff_hot_lv        ff, 1.62 V, 85 C, low    0.573     37.2      125.5      12.23     6.55
-x_ff_hot_lv_high   ff, 1.62 V, 85 C, high   0.594     37.6      91.5       13.14     5.02
-x_ss_hot_hv_low    ss, 1.98 V, 85 C, low    0.573     38.0      122.8      11.99     6.84
-x_ss_hot_lv_low    ss, 1.62 V, 85 C, low    0.573     38.3      121.3      11.48     6.40
-x_ff_cold_hv_high  ff, 1.98 V, -40 C, high  0.595     36.6      104.0      15.45     5.42
-x_ff_cold_lv_high  ff, 1.62 V, -40 C, high  0.595     35.9      102.2      14.94     4.99    -13.47
+x_ss_cold_low      ss, 1.62 V, -40 C, low   0.573     36.2      130.0      13.51     6.45    -12.23
+x_ff_hot_lv        ff, 1.62 V, 85 C, low    0.573     37.2      125.5      12.06     6.50    -11.77
+x_ff_hot_lv_high   ff, 1.62 V, 85 C, high   0.594     37.6      91.5       13.15     5.03    -12.65
+x_ss_hot_hv_low    ss, 1.98 V, 85 C, low    0.573     38.0      122.8      11.93     6.82
+x_ss_hot_lv_low    ss, 1.62 V, 85 C, low    0.573     38.3      121.3      11.42     6.38    -11.33
+x_ff_cold_hv_high  ff, 1.98 V, -40 C, high  0.595     36.6      104.0      15.60     5.48
+x_ff_cold_lv_high  ff, 1.62 V, -40 C, high  0.595     35.9      102.2      15.08     5.04    -13.75
 =================  =======================  ========  ========  =========  ========  ======  =======
 
 Every block's own row holds at every crossing. x_ff_hot_lv is the project row
-conversion_gain_fast_low_supply, met. The slow, hot process with low passives still misses 12 dB, by
-0.01 dB at 1.98 V and 0.52 dB at 1.62 V (11.42 dB on revision 3). The pedestal rises there with the
-low resistors, and the 18 mV lower gate level at hot takes back about as much. The crossing stays in
-``signoff/pending`` under its project key, because the 0.5 dB that it needs would cost about as much
-P1dB at ss_hot.
+conversion_gain_fast_low_supply, met. The slow, hot process with low passives misses 12 dB, by 0.07 dB
+at 1.98 V and 0.58 dB at 1.62 V, as on revision 3's first run. It stays in ``signoff/pending`` under its
+project key, because the 0.6 dB that it needs would cost about as much P1dB at ss_hot.
 
-Compression at the two 1.62 V crossings of highest gain is listed, not mended. At the fast process,
--40 C and high passives, the gain is 14.94 dB and P1dB -13.47 dBm, 1.47 dB short of -12 dBm, for the same
-reason as at ss_cold: the gain is 2.7 dB above the least gain at 1.62 V and the stack cannot carry that
-swing. At the slow process, -40 C and low passives, P1dB is -11.96 dBm. The supply current exceeds 6 mA
-at the four crossings with low resistors, because iref follows 1/R of res_high_po, and supply_current
-binds at tt only.
+Compression misses -12 dBm at three of the five 1.62 V crossings, each listed in ``signoff/pending`` and
+not mended. At -40 C the fast process with high passives (15.08 dB of gain, -13.75 dBm) and the slow
+process with low passives (13.51 dB, -12.23 dBm) meet the same stack limit as ss_cold. At 85 C the fast
+process with high passives has 13.15 dB of gain and gives -12.65 dBm, because the on switch needs about
+0.13 V there and the stack holds only about 12.8 dB. The two met crossings have the least gain
+(-11.77 dBm at 12.06 dB and -11.33 dBm at 11.42 dB). The supply current exceeds 6 mA at the four
+crossings with low resistors, because iref follows 1/R of res_high_po, and supply_current binds at tt
+only.
 
 Model: source nodes that store the excess
 -----------------------------------------
@@ -668,8 +685,8 @@ ss_cold    -0.62 dB            -0.03 dB
 ff_hot     -0.24 dB            +0.38 dB
 =========  ==================  ==================
 
-These are one-corner runs of ``signoff sim signoff/islbleed.toml model_p1db --corner C`` on revision 4
-with the folded extraction, before and after the change. model_gain moved by less than 0.001 dB at every
+These are one-corner runs of ``signoff sim signoff/islbleed.toml model_p1db --corner C`` on the trial
+revision with the n+ pedestal (above), with the folded extraction, before and after the change. model_gain moved by less than 0.001 dB at every
 corner. In trial runs on the card fitted at ss_hot, the knee width moved the error by +0.12 to -0.05 dB over 0.2 to 0.8
 times I_q/20 and k_leak from 0 to 0.4 by under 0.01 dB, so storing the excess is what closed the gap.
 
@@ -678,8 +695,8 @@ Third-order intercept of the transistors
 
 ``make records`` now runs the record's two tones (2.445 and 2.446 GHz, -35, -30 and -25 dBm each, LO at
 2.44 GHz and 0.8 V peak-to-peak) on the transistors as well as on the model, at tt on the folded
-extraction. The transistors give -1.30, -1.15 and -1.17 dBm and the model +1.25, +1.20 and +1.01 dBm,
-2.2 to 2.6 dB above them. The model's third-order term g3 is fitted on the transconductor alone, while
+extraction. The transistors give -1.34, -1.20 and -1.21 dBm and the model +1.20, +1.15 and +0.95 dBm,
+2.2 to 2.5 dB above them. The model's third-order term g3 is fitted on the transconductor alone, while
 the transistors' third-order products also come from the switching quad and the source nodes, whose
 weak nonlinearity the model holds only in its large-signal terms (the stored node and the floor and
 ceiling). The datasheet therefore publishes the transistors' IIP3, and the model's IIP3 record is kept

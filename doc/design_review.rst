@@ -403,10 +403,9 @@ other three corners gating.
      - The quad gate pedestal is flat over temperature, so lowering it costs the fast low-supply gain one
        for one. A pedestal with a larger temperature coefficient falls at cold alone.
      - Worth 0.15 to 0.2 dB at ss_cold
-     - Taken in revision 4: the pedestal is n+ diffusion fed with the 1/R current. It falls at -40 C,
-       rises at ff_hot's low resistors, and was then set 18 mV lower at ss_hot. Both thin margins at the
-       hot corners widen to 0.2 dB or more.
-     - p1db and gain at every corner, conversion_gain_fast_low_supply (design notes, revision 4)
+     - Tried as an n+ diffusion pedestal and withdrawn, because the pedestal then follows the n+ to poly
+       sheet ratio, which no corner holds (N1 below).
+     - The design notes (a quad gate pedestal in n+ diffusion)
    * - P5
      - M1 at about 0.7 of its current at -40 C (unchanged at 85 C) would put P1dB at ss_cold near -12.3
        to -11.85 dBm, but the bleed share falls to about 57% at ss_cold and 62% at tt. Holding 65%
@@ -440,3 +439,61 @@ as costly. A reviewer with no part in it read the change and the kit's device mo
      - The fold keeps one finger's w with m and mult both set to the finger count, which keeps both
        width terms, and the two netlists were compared before the switch.
      - The side-by-side comparison in the design notes (folded extraction), and ``tests/test_fold.py``
+
+Review of the n+ pedestal, the storing model and the folded extraction
+----------------------------------------------------------------------
+
+A trial revision drew the quad gate pedestal in n+ diffusion (P4), with the pedestal 18 mV lower at
+ss_hot, and it met every row at the four corners with both hot margins at 0.2 dB or more. A reviewer
+with no part in it read the specification, the change, the model's storing source nodes and the folded
+extraction, and ran one testbench at one corner at a time on scratch copies of the project, some with
+crossings added as ``make crossings`` adds them. The pedestal was withdrawn. The storing model and the
+folded extraction stand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - The kit's corner files move the n+ sheet (+-10%) and the res_high_po sheet (+14/-15%) together,
+       while its statistics hold them as independent variables (sigma 2.5% and 3.5%). Fed with a poly
+       current, the n+ pedestal follows their ratio. With n+ held at its typical sheet and poly at its
+       corner, P1dB at ff, 1.62 V, 85 C, low passives fell to -12.59 dBm (-11.77 with the poly pedestal),
+       and at ss_hot the gain fell to 12.20 dB and one of 30 mismatch samples to 11.98 dB.
+     - Fails input_p1db and conversion_gain_mismatch at a resistor skew that no corner holds
+     - The pedestal is res_high_po again, as in revision 3. The thin hot margins stay as they were, with
+       their reason in the design notes.
+     - ``signoff sim`` p1db at that crossing and gain at ss_hot with ``--samples 30``, on scratch copies
+       with the pedestal scaled by 120/108 and 120/132
+   * - N2
+     - The n+ pedestal rose 25 mV at the low-resistor corners, which took P1dB at ff, 1.62 V, 85 C, low
+       passives from -11.77 to -11.98 dBm, while the documents said that the thin margins widened.
+     - A wrong statement and a lost margin outside the corners
+     - Withdrawn with N1. ``make crossings`` now runs compression at every 1.62 V crossing.
+     - ``make crossings``
+   * - N3
+     - P1dB at ff, 1.62 V, 85 C, high passives is -12.62 dBm with 13.14 dB of gain (-12.65 in revision 3),
+       a miss of input_p1db inside the specified range that no list held, because compression ran only
+       at the two 1.62 V crossings of highest gain. The bound of about 13.2 dB holds at -40 C only. At
+       85 C the on switch needs about 0.13 V rather than 0.085 V, and the ceiling is near 12.8 dB.
+     - An unlisted miss and a wrong bound
+     - Listed in ``signoff/pending``, and the bound is restated for both temperatures.
+     - ``make crossings``
+   * - N4
+     - The documents said the gate level fell 30 mV at -40 C. At the operating point vlo rose 15 mV from
+       ss_hot to ss_cold (0.915 to 0.930 V), and what fell was the pedestal (0.271 to 0.231 V, 15%), since
+       the replica current itself rose 1.7%.
+     - Wrong statements in the documents
+     - The design notes give the pedestal levels as simulated.
+     - ``.op`` decks of the bias block at each corner's header, run outside the project
+
+The reviewer also reran the gain at every corner, the fast low-supply gain, P1dB at ss_hot, the start-up
+at ss_cold and the model at ss_hot, and found the figures as recorded. They compared the folded and the
+per-finger netlists at ss_hot, where the gain agreed to every printed digit, and checked that the bleed is
+the only block with an untied substrate. They also noted that the kit gives res_generic_nd no mismatch
+term. The loop, noise, supply, offset and IF bandwidth were not rerun in the review.

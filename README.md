@@ -30,32 +30,33 @@ off: the models configuration ends in `SIGNOFF OPEN`, with input_p1db at ss_cold
 ## Results
 
 Every figure below is from `signoff run signoff/islbleed.toml` in the clean-clone CI run of commit
-dca1e63 (`.ci/run`, wall time in the table under Setting up), which is revision 4 of the design. Later
-commits change only documents. gm_stage, bleed and quad are simulated from the project's folded
-extraction of their layouts (`make extract`, capacitance only) and the IF buffer and bias block from
-their schematics. signoff's own table labels such mixed runs "on the schematic". Gain and compression
-are taken with RF at 2.445 GHz and a 2.44 GHz LO, giving a 5 MHz IF, and are referred to the
-differential voltage at the RF pins.
+3124319 (`.ci/run`, wall time in the table under Setting up). The circuit is revision 3. Since revision
+3's own CI run, the drawn core is simulated on the project's folded extraction and the model's source
+nodes store the excess of the bleed over M1. Later commits change only documents and the records. gm_stage,
+bleed and quad are simulated from the project's folded extraction of their layouts (`make extract`,
+capacitance only) and the IF buffer and bias block from their schematics. signoff's own table labels such
+mixed runs "on the schematic". Gain and compression are taken with RF at 2.445 GHz and a 2.44 GHz LO,
+giving a 5 MHz IF, and are referred to the differential voltage at the RF pins.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| function_typical, gain from a supply ramp (dB) | ≥ 12 | 13.51 |  |  |  | met |
-| function, gain from a supply ramp (dB) | ≥ 12 | 13.51 | 12.27 | 14.16 | 12.75 | met |
-| conversion_gain (dB) | ≥ 12 | 13.56 | 12.45 | 14.24 | 12.78 | met |
-| if_bandwidth (MHz) | ≥ 20 | 93.3 | 76.1 | 83.3 | 107.6 | met |
-| input_p1db (dBm) | ≥ −12 | -11.35 | -11.79 | -12.69 | -10.04 | met at tt, ss_hot and ff_hot; out of reach at ss_cold, pending |
-| input_noise, estimate (nV/√Hz) | ≤ 10 | 7.22 |  |  |  | met |
-| input_noise_stretch, estimate (nV/√Hz) | ≤ 6 | 7.22 |  |  |  | missed (stretch) |
-| supply_current (mA) | ≤ 6 | 5.83 |  |  |  | met |
-| loop_stability, phase margin (deg) | ≥ 45 | 65.2 | 68.8 | 68.3 | 64.1 | met |
-| if_offset, 3σ span of 30 samples at tt (mV) | ±30 | -18.41 to 20.97 |  |  |  | met |
-| model_gain, model less transistors (dB) | ±1 | +0.49 | +0.57 | +0.60 | +0.38 | met |
-| quad_current_mismatch, σ/mean of I_q over 30 samples | ≤ 0.02 | 0.0107 |  |  |  | met |
-| quad_current_split, σ of (I_qp − I_qn)/I_q over 30 samples | ≤ 0.02 | 0.0061 |  |  |  | met |
-| conversion_gain_mismatch, worst of 30 samples (dB) | ≥ 12 |  | 12.28 |  |  | met |
-| conversion_gain_fast_low_supply, ff_hot at 1.62 V (dB) | ≥ 12 |  |  |  | 12.23 | met |
-| input_p1db_met_corners (dBm) | ≥ −12 | -11.35 | -11.79 |  | -10.04 | met |
-| model_p1db, model less transistors (dB) | ±1 | +0.18 | -0.01 | -0.03 | +0.38 | met |
+| function_typical, gain from a supply ramp (dB) | ≥ 12 | 13.61 |  |  |  | met |
+| function, gain from a supply ramp (dB) | ≥ 12 | 13.61 | 12.42 | 14.41 | 12.56 | met |
+| conversion_gain (dB) | ≥ 12 | 13.66 | 12.59 | 14.48 | 12.58 | met |
+| if_bandwidth (MHz) | ≥ 20 | 93.3 | 76.1 | 83.2 | 107.7 | met |
+| input_p1db (dBm) | ≥ −12 | -11.45 | -11.95 | -13.19 | -9.90 | met at tt, ss_hot and ff_hot; out of reach at ss_cold, pending |
+| input_noise, estimate (nV/√Hz) | ≤ 10 | 7.17 |  |  |  | met |
+| input_noise_stretch, estimate (nV/√Hz) | ≤ 6 | 7.17 |  |  |  | missed (stretch) |
+| supply_current (mA) | ≤ 6 | 5.86 |  |  |  | met |
+| loop_stability, phase margin (deg) | ≥ 45 | 65.2 | 68.8 | 66.4 | 64.1 | met |
+| if_offset, 3σ span of 30 samples at tt (mV) | ±30 | -18.64 to 21.15 |  |  |  | met |
+| model_gain, model less transistors (dB) | ±1 | +0.46 | +0.54 | +0.53 | +0.41 | met |
+| quad_current_mismatch, σ/mean of I_q over 30 samples | ≤ 0.02 | 0.0099 |  |  |  | met |
+| quad_current_split, σ of (I_qp − I_qn)/I_q over 30 samples | ≤ 0.02 | 0.0055 |  |  |  | met |
+| conversion_gain_mismatch, worst of 30 samples (dB) | ≥ 12 |  | 12.44 |  |  | met |
+| conversion_gain_fast_low_supply, ff_hot at 1.62 V (dB) | ≥ 12 |  |  |  | 12.06 | met |
+| input_p1db_met_corners (dBm) | ≥ −12 | -11.45 | -11.95 |  | -9.90 | met |
+| model_p1db, model less transistors (dB) | ±1 | +0.20 | +0.06 | +0.20 | +0.41 | met |
 
 The corners are tt (1.8 V, 27 °C), ss_hot (1.62 V, 85 °C, res and cap high), ss_cold (1.62 V, −40 °C,
 res and cap high) and ff_hot (1.98 V, 85 °C, res and cap low). The noise figure is an estimate from
@@ -67,29 +68,34 @@ ff_hot's process, temperature and passives with a 1.62 V supply, input_p1db at t
 it is met, and the model's P1dB against the transistors', which must hold before the model's linearity
 records are published.
 
-Revision 4 feeds the quad gate pedestal from n+ diffusion, whose larger temperature coefficient lowers
-the gate level at cold and whose smaller corner spread raises it at low resistors. The thin margins of
-revision 3 widen: P1dB at ss_hot from 0.05 to 0.21 dB, the fast low-supply gain from 0.06 to 0.23 dB, and
-the model's P1dB at ss_hot from 0.02 to 0.99 dB (the model's source nodes now store the excess of the
-bleed over M1, design notes). P1dB at ss_cold rises from -13.19 to -12.69 dBm.
+The circuit figures equal those of revision 3's own CI run to the printed digit. The offset's samples
+differ, because each folded instance draws one threshold for all its fingers (design notes, folded
+extraction). Two margins stay thin: P1dB at ss_hot is 0.05 dB above -12 dBm and the fast low-supply gain
+0.06 dB above 12 dB. A quad gate pedestal in n+ diffusion widened both to 0.2 dB and lifted P1dB at
+ss_cold to -12.69 dBm (CI run of dca1e63), and was withdrawn after its design review, because it made the
+gate level follow the n+ to poly sheet ratio, which no corner holds (design notes). The model's P1dB, the
+third thin margin, now lies within 0.1 dB of the transistors' at ss_hot.
 
 ## Still pending
 
-`signoff/pending` lists one row of the specification and two project items, and CI prints it:
+`signoff/pending` lists one row of the specification and the project's own items from the crossed
+corners, and CI prints it:
 
 - **input_p1db at ss_cold, out of reach.** The locked limits mark the row out of reach, so it stays
-  pending and printed with its best figure, -12.69 dBm at ss_cold (extracted, the CI run above). The
-  gain at ss_cold is 14.24 dB, 2.0 dB above ff_hot at 1.62 V, and the 1.62 V stack (M1's floor, the
+  pending and printed with its best figure, -13.19 dBm at ss_cold (extracted, the CI run above). The
+  gain at ss_cold is 14.48 dB, 2.4 dB above ff_hot at 1.62 V, and the 1.62 V stack (M1's floor, the
   switches' margin, two output swings and the load source's saturation) holds about 13.2 dB there. The
   one lever found, M1 at about 0.7 of its current at −40 °C, takes the bleed to about 57%, away from the
   bleed of about 70% that the design centres on. The design notes give the attempts and the bound, and
   `doc/out_of_reach/` holds a record of each.
 - **crossing_slow_hot_low_passives.** At the slow process and 85 °C with low resistors and capacitors,
-  a crossing that the locked corners do not reach, the gain is 11.48 dB at 1.62 V and 11.99 dB at
+  a crossing that the locked corners do not reach, the gain is 11.42 dB at 1.62 V and 11.93 dB at
   1.98 V (`make crossings`, folded extraction, run outside CI). It waits for a smaller gain spread.
-- **crossing_fast_cold_high_passives_p1db.** At the fast process, −40 °C, high resistors and
-  capacitors and 1.62 V, P1dB is -13.47 dBm with 14.94 dB of gain (`make crossings`). It is the same
-  stack limit as at ss_cold, listed and not mended.
+- **crossing_slow_cold_low_passives_p1db, crossing_fast_hot_high_passives_p1db,
+  crossing_fast_cold_high_passives_p1db.** Compression at 1.62 V misses -12 dBm at three crossings
+  (`make crossings`): -12.23 dBm at ss, −40 °C and low passives, -12.65 dBm at ff, 85 °C and high
+  passives, and -13.75 dBm at ff, −40 °C and high passives. Each has more gain than its temperature's
+  stack can carry, as at ss_cold, and is listed, not mended.
 
 Each drawn block also passes its own configuration (`signoff/gm_stage.toml`, `signoff/bleed.toml`,
 `signoff/quad.toml`) with zero DRC errors in KLayout's and Magic's rules, an LVS match, and one row on
@@ -110,8 +116,8 @@ model's block runs simulate the core and cannot see that slip, so model_gain cat
 ## Release run
 
 `make release` runs `signoff run CONFIG --release` on every configuration in `signoff/`, under which
-an open item fails unless the locked limits mark it out of reach. It was run once on commit dca1e63, in
-the clean clone of the CI run above (262 s):
+an open item fails unless the locked limits mark it out of reach. It was run once on commit 3124319, in
+the clean clone of the CI run above (295 s):
 
 | Configuration | Verdict |
 |---|---|
@@ -124,10 +130,10 @@ The models configuration fails because signoff reads each entry of the row's `ou
 path of a file that records an attempt ("out_of_reach of input_p1db: there is no file attempt 1,
 revision 2 with the quad gate level 40 mV lower: ..."), and the locked limits list the attempts as
 sentences. Every other check of that configuration passed, its two faults among them. The records that
-such a list can name are in `doc/out_of_reach/` (three attempts and the bound), and revision 4 is a
-fourth attempt with a better figure. Only the owner of the locked limits can change the list, so no
-release can be cut until it names files. The clone had no locked limits beside it, so its lock check was
-not applicable. `signoff lock` in the work tree, which has them, compares the copy as unchanged.
+such a list can name are in `doc/out_of_reach/` (four attempts and the bound). The fourth, the n+
+pedestal, gave a better figure and was withdrawn. Only the owner of the locked limits can change the
+list, so no release can be cut until it names files. The clone had no locked limits beside it, so its
+lock check was not applicable. `signoff lock` in the work tree, which has them, compares the copy as unchanged.
 
 ![Gain against input level](doc/compression.png)
 
@@ -167,7 +173,7 @@ finished run and the committed records.
 builds and extracts the layouts, and runs `signoff run` whole on every configuration in `signoff/`. The CI
 wall times on an 8-core machine are recorded below. The kit's own extraction holds each finger as its own
 device, about 290 transistors in the drawn core, which made each transient about twelve times as costly as
-the folded extraction that revision 4 simulates.
+the folded extraction that the models configuration now simulates.
 
 | Run | Wall time |
 |---|---|
@@ -179,7 +185,8 @@ the folded extraction that revision 4 simulates.
 | the same figures, f0942a5 | 2471 s, of which the models configuration's spec group took 2087 s |
 | revision 3 with the load sources at 52 uA, fd8347e | 3519 s, failed on model_p1db at ss_hot (design notes); other simulations shared the machine for part of the run |
 | revision 3, 81c0575 | 3553 s; the crossed-corner runs and `make records` shared the machine for part of the run |
-| revision 4 on the folded extraction, dca1e63 (the results above) | 330 s for the whole `.ci/run`, of which `make check` took 325 s and the models configuration's spec group 185 s, on an otherwise idle machine |
+| the n+ pedestal (withdrawn) on the folded extraction, dca1e63 | 330 s for the whole `.ci/run`, of which `make check` took 325 s and the models configuration's spec group 185 s, on an otherwise idle machine |
+| revision 3 on the folded extraction with the storing model, 3124319 (the results above) | 343 s for the whole `.ci/run`, of which `make check` took 339 s and the models configuration's spec group 203 s, on an otherwise idle machine |
 
 ## Pins
 
