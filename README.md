@@ -187,6 +187,7 @@ the folded extraction that the models configuration now simulates.
 | revision 3, 81c0575 | 3553 s; the crossed-corner runs and `make records` shared the machine for part of the run |
 | the n+ pedestal (withdrawn) on the folded extraction, dca1e63 | 330 s for the whole `.ci/run`, of which `make check` took 325 s and the models configuration's spec group 185 s, on an otherwise idle machine |
 | revision 3 on the folded extraction with the storing model, 3124319 (the results above) | 343 s for the whole `.ci/run`, of which `make check` took 339 s and the models configuration's spec group 203 s, on an otherwise idle machine |
+| the same circuit with the documents, records and pending list of the results above, 17a6b54 | 356 s for the whole `.ci/run`, of which `make check` took 351 s and the models configuration's spec group 200 s |
 
 ## Pins
 
