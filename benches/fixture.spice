@@ -6,6 +6,9 @@ xrref nref nsense 0 sky130_fd_pr__res_high_po_0p69 l=20.12
 vsense nsense 0 0
 fref 0 iref vsense 1
 
+* enable held high with the supply, as the radio's control logic holds it
+een en 0 vdd 0 1
+
 * RF and LO, 50 ohm a side
 vrfp rfsp 0 dc 0 sin(0 {arf/2} {frf})
 vrfn rfsn 0 dc 0 sin(0 {-arf/2} {frf})

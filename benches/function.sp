@@ -8,7 +8,7 @@ islbleed function from a supply ramp
 * supply and reference ramp together
 vdd vdd 0 pwl(0 0 20n {vdd})
 vref nref 0 pwl(0 0 20n 0.5)
-xdut rfp rfn lop lon ifp ifn iref vdd 0 islbleed
+xdut rfp rfn lop lon ifp ifn iref en vdd 0 islbleed
 
 .control
 set num_threads=1

@@ -7,7 +7,7 @@ islbleed conversion gain
 
 vdd vdd 0 {vdd}
 vref nref 0 0.5
-xdut rfp rfn lop lon ifp ifn iref vdd 0 islbleed
+xdut rfp rfn lop lon ifp ifn iref en vdd 0 islbleed
 
 .control
 set num_threads=1

@@ -36,7 +36,7 @@ islbleed noise, quad held switched
 
 vdd vdd 0 {vdd}
 vref nref 0 0.5
-xdut rfp rfn lop lon ifp ifn iref vlop vlon vlo dp dn vdd 0 islbleed_core
+xdut rfp rfn lop lon ifp ifn iref en vlop vlon vlo dp dn vdd 0 islbleed_core
 
 * hold the quad: one pair's gates up, the other's down
 bvlop vlop 0 v = v(vlo) + {hold}

@@ -53,7 +53,7 @@ rlop losp lop 50
 rlon losn lon 50
 cifp ifp 0 2p
 cifn ifn 0 2p
-ndut rfp rfn lop lon ifp ifn iref vdd 0 islbleed_card
+ndut rfp rfn lop lon ifp ifn iref en vdd 0 islbleed_card
 {card}
 .control
 pre_osdi {OSDI}

@@ -1,5 +1,5 @@
 * Mixer bias and output common-mode loop
-.subckt bias iref outp outn vg vbp vbl vlo vbn vdd vss
+.subckt bias iref en outp outn vg vbp vbl vlo vbn vdd vss
 
 * reference diode
 xmn0 iref iref vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.7 nrd=0.003625 nrs=0.003625   $ 50 uA
@@ -56,7 +56,7 @@ xcsn sense outn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * The reference sits halfway between VDD and a 0.39 V pedestal (M1's floor with M3's margin, less MPL's
 * saturation), so the output swing stays centred as the supply moves. The pedestal is a poly drop of a 1/R current.
 xmpr ped pfeed vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058   $ 11.25 uA
-xrped ped vss vss sky130_fd_pr__res_high_po_0p69 l=45.3   $ 22 kohm
+xrped ped pedb vss sky130_fd_pr__res_high_po_0p69 l=45.3   $ 22 kohm
 xrrt vdd ref vss sky130_fd_pr__res_high_po_0p35 l=106.63   $ 100 kohm
 xrrb ref ped vss sky130_fd_pr__res_high_po_0p35 l=106.63
 
@@ -82,5 +82,20 @@ xmpx vbp ctrl xs vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd
 xrxs vdd xs vss sky130_fd_pr__res_high_po_0p69 l=20.17   $ 10 kohm
 xmpbr vbp vbp brs vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725   $ one bleed finger of 24
 xrbr vdd brs vss sky130_fd_pr__res_high_po_0p69 l=5.07   $ 2.88 kohm, 24x the bleed's degeneration
+
+* power-down
+* With en low every NMOS line goes to vss and every PMOS gate to vdd, so each core device is off.
+xmie enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905   $ minimum inverter
+xmpe enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452
+xmcl iref enb vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833   $ sinks the 50 uA reference within 20 mV, so no mirror conducts
+xmsg vg enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29   $ line pull-downs: their feeds are off, so they hold only leakage
+xmsl vlo enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xmsn vbn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xmuf pfeed en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29   $ pull-ups of the PMOS gates, as small
+xmuc vcp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xmul vbl en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xmub vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xmua ctrl en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xmsd pedb en vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625   $ opens the reference divider; about 100 ohm, 2 mV on ped
 
 .ends bias

@@ -1,13 +1,13 @@
 * islbleed top level
-.subckt islbleed rfp rfn lop lon ifp ifn iref vdd vss
-xcore rfp rfn lop lon ifp ifn iref vlo vlo vlo dp dn vdd vss islbleed_core
+.subckt islbleed rfp rfn lop lon ifp ifn iref en vdd vss
+xcore rfp rfn lop lon ifp ifn iref en vlo vlo vlo dp dn vdd vss islbleed_core
 .ends islbleed
 
 * The quad gate-bias ends and the quad source nodes are ports here so that a testbench can hold
 * the quad switched and drive the IF path alone.
-.subckt islbleed_core rfp rfn lop lon ifp ifn iref vlop vlon vlo dp dn vdd vss
+.subckt islbleed_core rfp rfn lop lon ifp ifn iref en vlop vlon vlo dp dn vdd vss
 
-xbias iref outp outn vg vbp vbl vlo vbn vdd vss bias
+xbias iref en outp outn vg vbp vbl vlo vbn vdd vss bias
 xgm rfp rfn vg dp dn vss gm_stage
 xbleed vbp dp dn vdd bleed
 xquad lop lon vlop vlon vbl dp dn outp outn vdd vss quad

@@ -38,7 +38,7 @@ def includes(root, netlist=None, cells=True):
 
 def running_mixer(vdd):
     """Supply, reference and the whole mixer, as the deck testbenches place them."""
-    return f"vdd vdd 0 {vdd}\nvref nref 0 0.5\nxdut rfp rfn lop lon ifp ifn iref vdd 0 islbleed\n"
+    return f"vdd vdd 0 {vdd}\nvref nref 0 0.5\nxdut rfp rfn lop lon ifp ifn iref en vdd 0 islbleed\n"
 
 
 def write_init(folder):

@@ -52,7 +52,7 @@ bitn 0 dn i = v(nit)
 """
 
 SUPPLY = "vdd vdd 0 {vdd}\nvref nref 0 0.5\n"
-CORE_LINE = "xdut rfp rfn lop lon ifp ifn iref {vlop} {vlon} vlo dp dn vdd 0 islbleed_core\n"
+CORE_LINE = "xdut rfp rfn lop lon ifp ifn iref en {vlop} {vlon} vlo dp dn vdd 0 islbleed_core\n"
 CONTROL = "set num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
 
 
@@ -469,11 +469,11 @@ class Runs:
     def gains(self, levels_below, card=None):
         """Conversion gain at each level, of the model with this card or of the transistors."""
         if card is None:
-            dut, title, osdi = "xdut rfp rfn lop lon ifp ifn iref vdd 0 islbleed\n", "transistors on the gain stimulus", None
+            dut, title, osdi = "xdut rfp rfn lop lon ifp ifn iref en vdd 0 islbleed\n", "transistors on the gain stimulus", None
         else:
             if not self.osdi.exists():
                 raise measure.MeasurementError(f"{self.osdi} is missing: make model builds it")
-            dut = f"ndut rfp rfn lop lon ifp ifn iref vdd 0 islbleed_card\n{card}\n"
+            dut = f"ndut rfp rfn lop lon ifp ifn iref en vdd 0 islbleed_card\n{card}\n"
             title, osdi = "model on the gain stimulus", self.osdi
         includes = self.includes if card is None else command.includes(self.root, cells=False)
         columns, text = stimulus_deck(includes, self.vdd, dut, levels_below, title, osdi)

@@ -1,24 +1,6 @@
 # Bleed pair layout
 source [file join [file dirname [info script]] draw.tcl]
 
-# stack vias over one spot, from level to level (0 li, 1 metal1 ... 4 metal4)
-proc bleed_stack {x y from to} {
-    set cuts {viali via1 via2 via3}
-    set sizes {{0.17 0.17} {0.26 0.32} {0.32 0.4} {0.32 0.4}}
-    for {set level $from} {$level < $to} {incr level} {
-        lassign [lindex $sizes $level] w h
-        rect [lindex $cuts $level] [expr {$x - $w / 2}] [expr {$y - $h / 2}] [expr {$x + $w / 2}] [expr {$y + $h / 2}]
-    }
-    # metal1 area and via1 enclosure need the drop pad where the stack starts on li
-    if {$from == 0 && $to > 1} {
-        drop $x $y
-    }
-    # metal3 area needs its own pad where the stack passes through
-    if {$from <= 2 && $to > 3} {
-        rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    }
-}
-
 draw bleed {
     set pitch 4.58
     set order {a b b a}
@@ -75,7 +57,7 @@ draw bleed {
                 w 4 l 0.35 nf 6 guard 0 {*}$contacts viasrc 0 viadrn 0
             set source [expr {$side eq "a" ? "bsp" : "bsn"}]
             foreach offset {-1.92 -0.64 0.64 1.92} {
-                bleed_stack [expr {$x + $offset}] $level($source,$row) 0 2
+                via_stack [expr {$x + $offset}] $level($source,$row) 0 2
             }
             incr index
         }
@@ -152,12 +134,12 @@ draw bleed {
     # join the two rows' sources and gates over the channel (metal4)
     foreach {net x} [list bsp -0.96 bsn [expr {$last + 0.96}]] {
         foreach row {top bottom} {
-            bleed_stack $x $level($net,$row) 2 4
+            via_stack $x $level($net,$row) 2 4
         }
         rect metal4 [expr {$x - 0.4}] [expr {$level($net,bottom) - 0.4}] [expr {$x + 0.4}] [expr {$level($net,top) + 0.4}]
     }
     foreach row {top bottom} {
-        bleed_stack $middle $gate($row) 1 4
+        via_stack $middle $gate($row) 1 4
     }
     rect metal4 [expr {$middle - 0.4}] [expr {$gate(bottom) - 0.4}] [expr {$middle + 0.4}] [expr {$gate(top) + 0.4}]
 

@@ -40,6 +40,66 @@ proc drop {x y} {
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
 }
 
+# paint a rectangle given by any two opposite corners
+proc span {layer x1 y1 x2 y2} {
+    rect $layer [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
+}
+
+# paint one via area centred on x y
+proc cut {via x y width height} {
+    set half_width [expr {$width / 2.0}]
+    set half_height [expr {$height / 2.0}]
+    rect $via [expr {$x - $half_width}] [expr {$y - $half_height}] [expr {$x + $half_width}] [expr {$y + $half_height}]
+}
+
+# metal2 to metal3 at x y
+proc via_m2m3 {x y} {
+    rect metal2 [expr {$x - 0.25}] [expr {$y - 0.2}] [expr {$x + 0.25}] [expr {$y + 0.2}]
+    rect metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    rect via2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+# metal3 to metal4 at x y
+proc via_m3m4 {x y} {
+    rect metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    rect metal4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+# stack vias over one spot, from level to level (0 li, 1 metal1 ... 4 metal4)
+proc via_stack {x y from to} {
+    set cuts {viali via1 via2 via3}
+    set sizes {{0.17 0.17} {0.26 0.32} {0.32 0.4} {0.32 0.4}}
+    for {set level $from} {$level < $to} {incr level} {
+        lassign [lindex $sizes $level] w h
+        rect [lindex $cuts $level] [expr {$x - $w / 2}] [expr {$y - $h / 2}] [expr {$x + $w / 2}] [expr {$y + $h / 2}]
+    }
+
+    # Give metal1 its area and via1 its enclosure where the stack starts on li.
+    if {$from == 0 && $to > 1} {
+        drop $x $y
+    }
+
+    # Give metal3 its own pad where the stack passes through.
+    if {$from <= 2 && $to > 3} {
+        rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    }
+}
+
+# horizontal metal2 track centred on y
+proc track {x1 x2 y} {
+    rect metal2 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
+}
+
+# substrate or well tap row from x1 to x2, bottom edge at y, with its metal1 rail inset from the diffusion
+proc tap_row {kind x1 x2 y {rail_inset 0.1}} {
+    rect ${kind}diff $x1 $y $x2 [expr {$y + 0.7}]
+    rect ${kind}diffcont [expr {$x1 + 0.2}] [expr {$y + 0.2}] [expr {$x2 - 0.2}] [expr {$y + 0.5}]
+    rect locali [expr {$x1 + 0.1}] [expr {$y + 0.15}] [expr {$x2 - 0.1}] [expr {$y + 0.55}]
+    rect viali [expr {$x1 + 0.2}] [expr {$y + 0.2}] [expr {$x2 - 0.2}] [expr {$y + 0.5}]
+    rect metal1 [expr {$x1 + 0.1}] [expr {$y + $rail_inset}] [expr {$x2 - 0.1}] [expr {$y + 0.7 - $rail_inset}]
+}
+
 # write the GDS of the top cell, or stop magic with an error
 proc finish {cell} {
     select top cell

@@ -1,27 +1,6 @@
 # Transconductor layout
 source [file join [file dirname [info script]] draw.tcl]
 
-# draw a substrate tap row and its metal1 rail, centred on y
-proc taprow {x1 x2 y} {
-    rect psubdiff $x1 [expr {$y - 0.35}] $x2 [expr {$y + 0.35}]
-    rect psubdiffcont [expr {$x1 + 0.2}] [expr {$y - 0.15}] [expr {$x2 - 0.2}] [expr {$y + 0.15}]
-    rect locali [expr {$x1 + 0.1}] [expr {$y - 0.2}] [expr {$x2 - 0.1}] [expr {$y + 0.2}]
-    rect viali [expr {$x1 + 0.2}] [expr {$y - 0.15}] [expr {$x2 - 0.2}] [expr {$y + 0.15}]
-    rect metal1 [expr {$x1 + 0.1}] [expr {$y - 0.35}] [expr {$x2 - 0.1}] [expr {$y + 0.35}]
-}
-
-# paint a rectangle given by any two opposite corners
-proc span {layer x1 y1 x2 y2} {
-    rect $layer [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
-}
-
-# paint one via area centred on x y
-proc cut {via x y width height} {
-    set half_width [expr {$width / 2.0}]
-    set half_height [expr {$height / 2.0}]
-    rect $via [expr {$x - $half_width}] [expr {$y - $half_height}] [expr {$x + $half_width}] [expr {$y + $half_height}]
-}
-
 draw gm_stage {
     # M1 row: six-finger units of 4.35 um fingers at L 0.18, A on the p side, B on the n side
     set pitch 3.6
@@ -109,7 +88,7 @@ draw gm_stage {
     rect metal2 -13.1 [expr {$gate_track(b) - 0.16}] 23.6 [expr {$gate_track(b) + 0.16}]
 
     # tap the substrate below the row
-    taprow -37.2 37.2 $rail_row
+    tap_row psub -37.2 37.2 [expr {$rail_row - 0.35}] 0
 
     # Rs row: ten 5.73 um units with their sp and sn tracks over the upper terminals
     set resistor_pitch 6.6
@@ -125,7 +104,7 @@ draw gm_stage {
     }
     rect metal2 -32.7 -7.0 32.7 -6.4
     rect metal2 -32.7 -6.0 32.7 -5.4
-    taprow -34.0 34.0 $rail_bottom
+    tap_row psub -34.0 34.0 [expr {$rail_bottom - 0.35}] 0
 
     # join the two rails at both ends
     rect metal1 -34.0 [expr {$rail_bottom - 0.25}] -33.2 $rail_row

@@ -1,34 +1,6 @@
 # Switching quad layout
 source [file join [file dirname [info script]] draw.tcl]
 
-# metal2 to metal3 at x y
-proc via_m2m3 {x y} {
-    rect metal2 [expr {$x - 0.25}] [expr {$y - 0.2}] [expr {$x + 0.25}] [expr {$y + 0.2}]
-    rect metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    rect via2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
-
-# metal3 to metal4 at x y
-proc via_m3m4 {x y} {
-    rect metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    rect metal4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
-
-# horizontal metal2 track centred on y
-proc track {x1 x2 y} {
-    rect metal2 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
-}
-
-# substrate or well tap row from x1 to x2, bottom edge at y
-proc tap_row {kind x1 x2 y} {
-    rect ${kind}diff $x1 $y $x2 [expr {$y + 0.7}]
-    rect ${kind}diffcont [expr {$x1 + 0.2}] [expr {$y + 0.2}] [expr {$x2 - 0.2}] [expr {$y + 0.5}]
-    rect locali [expr {$x1 + 0.1}] [expr {$y + 0.15}] [expr {$x2 - 0.1}] [expr {$y + 0.55}]
-    rect viali [expr {$x1 + 0.2}] [expr {$y + 0.2}] [expr {$x2 - 0.2}] [expr {$y + 0.5}]
-    rect metal1 [expr {$x1 + 0.1}] [expr {$y + 0.1}] [expr {$x2 - 0.1}] [expr {$y + 0.6}]
-}
-
 draw quad {
     set middle 20.3
 

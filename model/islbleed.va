@@ -17,9 +17,9 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-module islbleed_model(rfp, rfn, lop, lon, ifp, ifn, iref, vdd, vss);
-    inout rfp, rfn, lop, lon, ifp, ifn, iref, vdd, vss;
-    electrical rfp, rfn, lop, lon, ifp, ifn, iref, vdd, vss;
+module islbleed_model(rfp, rfn, lop, lon, ifp, ifn, iref, en, vdd, vss);
+    inout rfp, rfn, lop, lon, ifp, ifn, iref, en, vdd, vss;
+    electrical rfp, rfn, lop, lon, ifp, ifn, iref, en, vdd, vss;
     // overdrive of each side's switch pair, in units of its overdrive at iq
     electrical sp, sn;
     // quad outputs, the follower inputs
@@ -52,6 +52,7 @@ module islbleed_model(rfp, rfn, lop, lon, ifp, ifn, iref, vdd, vss);
 
     // reference input: the diode that takes the 50 uA reference current, as a resistor at its level
     parameter real r_ref = 12e3 from (0:inf);        // (ohm)
+    parameter real r_clamp = 300.0 from (0:inf);     // the reference clamp with en low (ohm)
 
     // follower
     parameter real a_buf = 0.83 from (0:inf);        // follower gain
@@ -59,6 +60,7 @@ module islbleed_model(rfp, rfn, lop, lon, ifp, ifn, iref, vdd, vss);
 
     localparam real CS = 1.0e-15;                    // scale of the node equations on sp and sn
     localparam real V_SMOOTH = 0.01;                 // rounding of the floor's knee (V)
+    localparam real V_EN = 0.05;                     // width of the enable's threshold (V)
 
     // x above zero, smoothly: w*ln(1 + exp(x/w))
     analog function real softplus;
@@ -72,11 +74,14 @@ module islbleed_model(rfp, rfn, lop, lon, ifp, ifn, iref, vdd, vss);
         end
     endfunction
 
-    real v_g, i_d, v_3, w, v_rest, g_rest, g_leak, c_node, t_lo, i_sp, i_sn, i_outp, i_outn;
+    real on, v_g, i_d, v_3, w, v_rest, g_rest, g_leak, c_node, t_lo, i_sp, i_sn, i_outp, i_outn;
 
     analog begin
+        // enable: the inverter switches at half the supply
+        on = 0.5 * (1.0 + tanh((V(en, vss) - 0.5 * V(vdd, vss)) / V_EN));
+
         // pins
-        I(iref, vss) <+ V(iref, vss) / r_ref;
+        I(iref, vss) <+ V(iref, vss) * (on / r_ref + (1.0 - on) / r_clamp);
         I(rfp, vss) <+ g_rf * V(rfp, vss) + ddt(c_rf * V(rfp, vss));
         I(rfn, vss) <+ g_rf * V(rfn, vss) + ddt(c_rf * V(rfn, vss));
         I(lop, vss) <+ g_lo * V(lop, vss) + ddt(c_lo * V(lop, vss));
@@ -115,10 +120,11 @@ module islbleed_model(rfp, rfn, lop, lon, ifp, ifn, iref, vdd, vss);
         i_outn = 0.5 * (i_sp * (1.0 - t_lo) + i_sn * (1.0 + t_lo));
 
         // outputs: the quad current stops at the floor, the load source saturates at the ceiling
-        I(vdd, outp) <+ V(vdd, outp) / rl + i_load * tanh(V(vdd, outp) / w_ceil);
-        I(vdd, outn) <+ V(vdd, outn) / rl + i_load * tanh(V(vdd, outn) / w_ceil);
-        I(outp, vss) <+ i_outp * tanh(softplus(V(outp, vss) - v_floor, V_SMOOTH) / w_floor);
-        I(outn, vss) <+ i_outn * tanh(softplus(V(outn, vss) - v_floor, V_SMOOTH) / w_floor);
+        // With en low, every current stops and rl pulls the outputs to vdd.
+        I(vdd, outp) <+ V(vdd, outp) / rl + on * i_load * tanh(V(vdd, outp) / w_ceil);
+        I(vdd, outn) <+ V(vdd, outn) / rl + on * i_load * tanh(V(vdd, outn) / w_ceil);
+        I(outp, vss) <+ on * i_outp * tanh(softplus(V(outp, vss) - v_floor, V_SMOOTH) / w_floor);
+        I(outn, vss) <+ on * i_outn * tanh(softplus(V(outn, vss) - v_floor, V_SMOOTH) / w_floor);
         I(outp, vss) <+ ddt(c_out * V(outp, vss));
         I(outn, vss) <+ ddt(c_out * V(outn, vss));
 

@@ -5,12 +5,12 @@ import pytest
 from islbleed.measure import MeasurementError
 
 TOP_LEVEL = """\
-.subckt islbleed rfp rfn lop lon ifp ifn iref vdd vss
-xcore rfp rfn lop lon ifp ifn iref vlo vlo vlo dp dn vdd vss islbleed_core
+.subckt islbleed rfp rfn lop lon ifp ifn iref en vdd vss
+xcore rfp rfn lop lon ifp ifn iref en vlo vlo vlo dp dn vdd vss islbleed_core
 xbleed vbp dp dn vdd bleed
 .ends islbleed
-.subckt islbleed_core rfp rfn lop lon ifp ifn iref vlop vlon vlo dp dn vdd vss
-xbias iref outp outn vg vbp vbl vlo vbn vdd vss bias
+.subckt islbleed_core rfp rfn lop lon ifp ifn iref en vlop vlon vlo dp dn vdd vss
+xbias iref en outp outn vg vbp vbl vlo vbn vdd vss bias
 xbleed vbp dp dn vdd bleed
 cw_vbp vbp vss 15f
 .ends islbleed_core
@@ -23,7 +23,7 @@ def test_probe_breaks_only_the_bleed_gate_in_the_core(loop):
     lines = loop.probed_top_level(TOP_LEVEL).splitlines()
     assert lines.count("xbleed vbp dp dn vdd bleed") == 1
     assert lines.index("xbleed vbp dp dn vdd bleed") < lines.index(".ends islbleed")
-    assert "xbias iref outp outn vg vbp vbl vlo vbn vdd vss bias" in lines
+    assert "xbias iref en outp outn vg vbp vbl vlo vbn vdd vss bias" in lines
     assert "cw_vbp vbp vss 15f" in lines
     bleed = lines.index("xbleed loop_gate dp dn vdd bleed")
     assert lines[bleed + 1] == "vloop_probe loop_gate vbp dc 0 ac 1"

@@ -19,8 +19,8 @@ def test_card_names_every_parameter_of_the_verilog_a_model():
     fitted = [name for name, _, _ in model.PARAMETERS]
     print("parameters the bench fits but the model lacks:", sorted(set(fitted) - set(declared)))
     assert set(fitted) <= set(declared)
-    # r_ref only sets the reference pin's level and is left at its default
-    assert set(declared) - set(fitted) == {"r_ref"}
+    # r_ref and r_clamp only set the reference pin's level, on and off, and are left at their defaults
+    assert set(declared) - set(fitted) == {"r_ref", "r_clamp"}
 
 
 def test_transconductor_fit_recovers_gm_and_g3():

@@ -6,11 +6,11 @@ from islbleed import command
 from islbleed.measure import MeasurementError
 
 TOP_LEVEL = """\
-.subckt islbleed rfp rfn lop lon ifp ifn iref vdd vss
-xcore rfp rfn lop lon ifp ifn iref vlo vlo vlo dp dn vdd vss islbleed_core
+.subckt islbleed rfp rfn lop lon ifp ifn iref en vdd vss
+xcore rfp rfn lop lon ifp ifn iref en vlo vlo vlo dp dn vdd vss islbleed_core
 .ends islbleed
-.subckt islbleed_core rfp rfn lop lon ifp ifn iref vlop vlon vlo dp dn vdd vss
-xbias iref outp outn vg vbp vbl vlo vbn vdd vss bias
+.subckt islbleed_core rfp rfn lop lon ifp ifn iref en vlop vlon vlo dp dn vdd vss
+xbias iref en outp outn vg vbp vbl vlo vbn vdd vss bias
 xgm rfp rfn vg dp dn vss gm_stage
 xbleed vbp dp dn vdd bleed
 xquad lop lon vlop vlon vbl dp dn outp outn vdd vss quad
@@ -41,4 +41,4 @@ def test_held_bleed_gate():
     lines = command.break_bleed_gate(TOP_LEVEL, ["vhold loop_gate vss dc 0.81"]).splitlines()
     bleed = lines.index("xbleed loop_gate dp dn vdd bleed")
     assert lines[bleed + 1] == "vhold loop_gate vss dc 0.81"
-    assert "xbias iref outp outn vg vbp vbl vlo vbn vdd vss bias" in lines
+    assert "xbias iref en outp outn vg vbp vbl vlo vbn vdd vss bias" in lines
