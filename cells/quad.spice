@@ -2,8 +2,7 @@
 .subckt quad lop lon vlop vlon vbl dp dn outp outn vdd vss
 
 * LO coupling, top plate on the gates
-* Two 1.8 pF units a side put about 0.9 of the LO on the gates against their 0.6 pF, which raises eta
-* most at the hot corners.
+* Two 1.8 pF units a side put about 0.9 of the LO on the gates.
 xclp1 glp lop sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xclp2 glp lop sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcln1 gln lon sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -14,12 +13,9 @@ xrbp vlop glp vss sky130_fd_pr__res_high_po_0p69 l=16.4   $ 5 kohm
 xrbn vlon gln vss sky130_fd_pr__res_high_po_0p69 l=16.4
 
 * switches, low threshold, 0.37 mA each at rest
-* 6 um fingers pull more of the RF current away from M1's drain conductance at dp, which lifts the fast
-* corners' gain more than the slow corners'.
-* The lvt card's flicker is far below the standard device's, which takes the quad's noise term at 100 kHz
-* from 10.5 to 1.8 nV/rtHz at the first cut's size.
-* Source strips are shared inside and drain strips sit outside, because every fF at dp costs switching efficiency.
-xm3a outp glp dp vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.3 nf=16 ad=15.66 as=13.92 pd=113.22 ps=100.64 nrd=0.003021 nrs=0.003021   $ L 0.3: its output resistance gains 0.1 in switching efficiency over L 0.15
+* The lvt card is used for its low flicker. Sources share the inner strips because every fF at dp costs
+* switching efficiency.
+xm3a outp glp dp vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.3 nf=16 ad=15.66 as=13.92 pd=113.22 ps=100.64 nrd=0.003021 nrs=0.003021   $ wide and L 0.3 for switching efficiency
 xm3b outn gln dp vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.3 nf=16 ad=15.66 as=13.92 pd=113.22 ps=100.64 nrd=0.003021 nrs=0.003021
 xm3c outp gln dn vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.3 nf=16 ad=15.66 as=13.92 pd=113.22 ps=100.64 nrd=0.003021 nrs=0.003021
 xm3d outn glp dn vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.3 nf=16 ad=15.66 as=13.92 pd=113.22 ps=100.64 nrd=0.003021 nrs=0.003021
@@ -43,11 +39,8 @@ xrdn5 vdd loadsn vss sky130_fd_pr__res_high_po_2p85 l=2.44
 xrdn6 vdd loadsn vss sky130_fd_pr__res_high_po_2p85 l=2.44
 
 * load current sources, 0.38 mA a side
-* Their drain capacitance, with the switches, the wiring and the buffer, places the load pole near 110 MHz,
-* so no separate load capacitor is drawn.
-* Both are sized for headroom and noise together. L 1 puts the saturation knee low enough for the crest of the
-* swing at 1.62 V, and its added flicker raises their noise term by about 15% over L 2.
-xmplp outp vbl loadsp vdd sky130_fd_pr__pfet_01v8 w=720 l=1 nf=48 ad=104.4 as=108.75 pd=733.9 ps=764.5 nrd=0.000403 nrs=0.000403   $ 15 um fingers as in the vbl replica
+* Their drain capacitance sets the load pole near 110 MHz, so no load capacitor is drawn.
+xmplp outp vbl loadsp vdd sky130_fd_pr__pfet_01v8 w=720 l=1 nf=48 ad=104.4 as=108.75 pd=733.9 ps=764.5 nrd=0.000403 nrs=0.000403   $ L 1 for headroom at the 1.62 V crest
 xmpln outn vbl loadsn vdd sky130_fd_pr__pfet_01v8 w=720 l=1 nf=48 ad=104.4 as=108.75 pd=733.9 ps=764.5 nrd=0.000403 nrs=0.000403
 
 .ends quad

@@ -52,7 +52,7 @@ module islbleed_model(rfp, rfn, lop, lon, ifp, ifn, iref, en, vdd, vss);
 
     // reference input: the diode that takes the 50 uA reference current, as a resistor at its level
     parameter real r_ref = 12e3 from (0:inf);        // (ohm)
-    parameter real r_clamp = 300.0 from (0:inf);     // the reference clamp with en low (ohm)
+    parameter real r_clamp = 360.0 from (0:inf);     // the reference clamp with en low (ohm)
 
     // follower
     parameter real a_buf = 0.83 from (0:inf);        // follower gain
