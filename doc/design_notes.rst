@@ -702,3 +702,52 @@ weak nonlinearity the model holds only in its large-signal terms (the stored nod
 ceiling). The datasheet therefore publishes the transistors' IIP3, and the model's IIP3 record is kept
 beside it but not published as the mixer's. Its gain and compression records stand, because the model is
 held to the transistors on both.
+
+Power-down switches in normal operation
+---------------------------------------
+
+The power-down switches sit on the bias lines, so they were checked against the rows that those lines
+set. The gain bench was run at tt and ff_hot before the switches were added (ed112fb) and after
+(bb83e6e), on the folded extraction of the core with the IF buffer and bias block as schematics, with
+``signoff sim signoff/islbleed.toml gain --corner C --samples 0``.
+
+==================================  =========  =========  ==========
+Figure                              before     after      change
+==================================  =========  =========  ==========
+Gain at tt (dB)                     13.656     13.655     -0.001
+Gain at ff_hot (dB)                 12.583     12.581     -0.002
+Gain at ff_hot, 1.62 V (dB)         12.059     12.057     -0.002
+I_q at ff_hot, 1.62 V (mA)          0.7815     0.7808     -0.1%
+==================================  =========  =========  ==========
+
+In one-corner runs of bb83e6e at tt, the loop's phase margin (65.17 deg), the noise (7.17 nV/rtHz)
+and the two model rows (+0.465 and +0.201 dB) are within 0.01 of the clean-clone CI run of 3124319. The divider switch
+at the bottom of the pedestal resistor carries the pedestal and divider currents together and lifts the
+pedestal by about 2 mV, which moves the output common mode by about 1 mV.
+
+Ringing in the sleep bench
+--------------------------
+
+The first sleep bench read 0.017 uA at tt, but the supply current alternated between +12 and -12 uA
+from one time step to the next, and vg by 77 uV. With the LO and RF at rest the transient takes its
+20 ns maximum step, and the trapezoidal rule rang on the idle bias nodes. The mean over the window was
+right only because the ringing cancelled in it. The bench now integrates with Gear's method, and the
+current falls smoothly from 240 nA at 1 us (the IF loads still charging through the followers) to
+27 nA at 5 us and 9 nA at 6 us at tt. At ff_hot it is flat at 77 nA from 1 us on, which is the
+leakage floor. Because the figure sits three to four decades under its limits, signoff first read it
+as printed in the wrong unit, and the sleep bench names ``idd_ua`` in ``as_printed``.
+
+Sizing reasons moved out of the cells
+-------------------------------------
+
+Some sizing comments in the cells had grown into histories, and they were cut back to a reason beside
+the device. The history is kept here.
+
+* Quad switches: 6 um fingers take more of the RF current away from M1's drain conductance at dp, which
+  lifts the fast corners' gain more than the slow corners'. The lvt card's flicker is far below the
+  standard device's and took the quad's noise term at 100 kHz from 10.5 to 1.8 nV/rtHz at the first
+  cut's size. L 0.3 gains 0.1 of switching efficiency over L 0.15 through its output resistance.
+* Quad load current sources: L 1 puts the saturation knee low enough for the crest of the swing at
+  1.62 V, and its flicker raises their noise term by about 15% over L 2.
+* LO coupling: the two 1.8 pF units a side put about 0.9 of the LO on the gates against their 0.6 pF,
+  which raises the switching efficiency most at the hot corners.
