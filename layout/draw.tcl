@@ -100,6 +100,15 @@ proc tap_row {kind x1 x2 y {rail_inset 0.1}} {
     rect metal1 [expr {$x1 + 0.1}] [expr {$y + $rail_inset}] [expr {$x2 - 0.1}] [expr {$y + 0.7 - $rail_inset}]
 }
 
+# substrate or well tap column from y1 to y2, left edge at x, with its metal1 rail inset from the diffusion
+proc tap_column {kind x y1 y2 {rail_inset 0.1}} {
+    rect ${kind}diff $x $y1 [expr {$x + 0.7}] $y2
+    rect ${kind}diffcont [expr {$x + 0.2}] [expr {$y1 + 0.2}] [expr {$x + 0.5}] [expr {$y2 - 0.2}]
+    rect locali [expr {$x + 0.15}] [expr {$y1 + 0.1}] [expr {$x + 0.55}] [expr {$y2 - 0.1}]
+    rect viali [expr {$x + 0.2}] [expr {$y1 + 0.2}] [expr {$x + 0.5}] [expr {$y2 - 0.2}]
+    rect metal1 [expr {$x + $rail_inset}] [expr {$y1 + 0.1}] [expr {$x + 0.7 - $rail_inset}] [expr {$y2 - 0.1}]
+}
+
 # write the GDS of the top cell, or stop magic with an error
 proc finish {cell} {
     select top cell
