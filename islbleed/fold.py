@@ -15,6 +15,11 @@ SUBSTRATE = "VSUBS"
 GROUND = "0"
 MOS = re.compile(r"^sky130_fd_pr__[np]fet_")
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
+
+# Magic writes large areas and perimeters with a SPICE scale suffix (ps=1.46088k where one net's
+# diffusion is lumped on a single finger).
+SCALED = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpfa])$", re.IGNORECASE)
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 GEOMETRY = ("ad", "pd", "as", "ps")
 
 
@@ -91,7 +96,12 @@ class Transistor:
 
 
 def number_or_text(value):
-    return float(value) if NUMBER.match(value) else value
+    if NUMBER.match(value):
+        return float(value)
+    scaled = SCALED.match(value)
+    if scaled:
+        return float(scaled.group(1)) * SCALES[scaled.group(2).lower()]
+    return value
 
 
 def format_value(value):

@@ -9,6 +9,7 @@ from islbleed import fold
 CASES = Path(__file__).parent / "cases"
 EXTRACTED = (CASES / "fold_extracted.spice").read_text()
 SCHEMATIC = (CASES / "fold_schematic.spice").read_text()
+SCALED = (CASES / "fold_scaled.spice").read_text()
 
 
 def instances(text):
@@ -84,6 +85,20 @@ def test_garbled_line_fails(line, reason):
         text = EXTRACTED.replace("C0 out in 1.25f", line)
     with pytest.raises(fold.FoldError, match=reason):
         fold.fold(text, SCHEMATIC)
+
+
+def test_scaled_geometry_folds_and_a_wrong_suffix_fails():
+    text, summary = fold.fold(SCALED, SCHEMATIC)
+    print("fold summary:", summary)
+    follower = [(words, params) for words, params in transistors(text) if words[2] == "in"]
+    assert len(follower) == 1
+    words, params = follower[0]
+    assert words[1:5] == ["vdd", "in", "out", "vss"]
+    assert params["m"] == 2 and params["w"] == pytest.approx(40.0)
+    assert params["pd"] == pytest.approx(1164.06 / 2) and params["ps"] == pytest.approx((1.74 + 1.74) / 2)
+    assert summary == {"fingers": 4, "instances": 2, "dummies": 1, "kept": 1}
+    with pytest.raises(fold.FoldError, match="numeric pd"):
+        fold.fold(SCALED.replace("pd=1.16406k", "pd=1.16406q"), SCHEMATIC)
 
 
 def test_ports_that_differ_from_the_schematic_fail():
