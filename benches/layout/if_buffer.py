@@ -1,4 +1,4 @@
-"""IF buffer bench: follower bandwidth and gain into 2 pF, from the response that the deck wrote."""
+"""IF buffer bench: follower bandwidth and gain into 2 pF."""
 
 import numpy as np
 
