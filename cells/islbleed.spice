@@ -14,11 +14,10 @@ xquad lop lon vlop vlon vbl dp dn outp outn vdd vss quad
 xbuf outp outn vbn ifp ifn vdd vss if_buffer
 
 * estimated wire loads between blocks
-* The source nodes dp and dn join three drawn blocks, whose extraction carries their wiring.
+* The source nodes dp and dn join three drawn blocks, whose extraction carries their wiring, and the IF
+* outputs leave the drawn buffer for the filter's 2 pF input.
 cw_outp outp vss 20f
 cw_outn outn vss 20f
-cw_ifp ifp vss 20f
-cw_ifn ifn vss 20f
 cw_vg vg vss 10f
 cw_vlo vlo vss 10f
 cw_vbp vbp vss 15f
