@@ -497,3 +497,80 @@ at ss_cold and the model at ss_hot, and found the figures as recorded. They comp
 per-finger netlists at ss_hot, where the gain agreed to every printed digit, and checked that the bleed is
 the only block with an untied substrate. They also noted that the kit gives res_generic_nd no mismatch
 term. The loop, noise, supply, offset and IF bandwidth were not rerun in the review.
+
+Review of the power-down mode
+-----------------------------
+
+The plan's review of the power-down mode (Q1 to Q5) found four faults before it was built, and Q3 is
+recorded above with the folded extraction. The built mode was then reviewed by a reviewer with no part
+in it, who read the bias block's switches, the sleep and wake benches, the planted slip and the model's
+en pin, worked the supply paths, floating nodes and wake-up order by hand, and ran one testbench at one
+corner at a time on scratch copies (E1 to E3). The last column names the runs that cover each item. The
+sleep and wake rows run at every corner in the clean-clone CI run that the README names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - With en low, the common-mode reference divider (xrrt, xrrb and xrped) still closes a path of about
+       236 kohm from vdd to vss, 7.6 uA at tt and 9.3 uA at ff_hot.
+     - Blocks the sleep row
+     - A series switch, xmsd, at the bottom of xrped opens the divider and the pedestal path together.
+       It is 97 to 152 ohm at its 19 uA and lifts the pedestal by 2 to 3 mV.
+     - The sleep bench at every corner (0.006 to 0.077 uA in one-corner runs of b4839aa)
+   * - Q2
+     - The slip the plan first named (the vg pull-down left out) lets vg rise only about 0.1 V on leakage,
+       and M1 stays in series with the off bleed and quad, so it draws tens of nA and no row sees it.
+     - Blocks the power-down fault
+     - The planted slip leaves out the reference clamp xmcl, so the mirrors on iref keep running.
+     - The fault ``iref_clamp_missing.patch`` on ``spec:sleep_current`` (223 uA at tt and 205 uA at
+       ss_cold in one-corner runs)
+   * - Q4
+     - With the sinks off, each follower still charges its 2 pF in subthreshold, about 67 nA a side at
+       1 us after en falls.
+     - Costs margin on the sleep row
+     - The sleep current is the mean over 1 us from 5 us after en falls.
+     - The sleep bench. At tt the current is 240 nA at 1 us, 27 nA at 5 us and 9 nA at 6 us, so the
+       figure is still an upper bound on the leakage at tt and ss_cold.
+   * - Q5
+     - The bench's 50 uA still flows into iref with en low, fifty times the sleep limit if the radio
+       leaves its reference on, and once the bias block is extracted cb_outp and cb_outn would count the
+       sense capacitors' bottom plates twice.
+     - Cosmetic
+     - The sleep bench prints the iref pin's current (iref_ua) and the datasheet states it. The two
+       estimates go when the bias block is simulated extracted.
+     - The sleep bench and the datasheet's power-down section
+   * - E1
+     - No check held the plan's wake-up time. The wake bench printed the settling of I_q (293 ns at
+       ff_hot, 344 ns at tt, 390 ns at ss_cold, 438 ns at ss_hot) but went on when I_q settled after the
+       window opened. vlo comes up last, and until the quad conducts the outputs sit at vdd, so the loop
+       drives ctrl from 1.80 down to 0.45 V and the outputs undershoot to 0.94 V at 250 ns. The loop
+       slews at wake-up, against the plan's statement.
+     - Costs coverage, 62 ns of margin at ss_hot
+     - The wake bench fails its run when I_q settles after the window opens, as the function bench
+       does. The slew is written down in the design notes.
+     - The wake bench at every corner
+   * - E2
+     - The model's followers gave a_buf V(outp) - v_shift whatever en was, so with en low ifp sat at
+       1.19 V at tt against the transistors' 1.80 V.
+     - The model's off state was wrong at its output pins
+     - With en low the model's outputs follow the quad outputs to vdd. It now gives 1.80 V at tt with en
+       low and the clamp's 18 mV at iref. It does not model the wake-up time.
+     - An operating point of the model card fitted at tt with en at 0 V, run outside the project
+   * - E3
+     - The datasheet had no en pin and no power-down figures, and Q1, Q2, Q4 and Q5 were not recorded.
+     - Blocks a complete datasheet
+     - The datasheet has the en pin and a power-down section, and this table holds the items.
+     - The datasheet
+
+The reviewer also found no closed supply path at any corner (the operating-point floor is 1.0 nA at tt,
+6.0 nA at ss_hot and 76.5 nA at ff_hot), every floating node within the rails with en low, the inverter
+switching at 0.78 to 1.00 V over the corners, the gain at ff_hot within 0.003 dB of a copy with every
+switch removed, the lines waking in order (iref, vbp, vg, vbl, vlo), the loop starting with the right
+sign, and the wake gain within 0.003 dB of the function bench's at ss_hot and at ff_hot with 1.62 V.

@@ -128,8 +128,8 @@ module islbleed_model(rfp, rfn, lop, lon, ifp, ifn, iref, en, vdd, vss);
         I(outp, vss) <+ ddt(c_out * V(outp, vss));
         I(outn, vss) <+ ddt(c_out * V(outn, vss));
 
-        // source followers
-        V(ifp, vss) <+ a_buf * V(outp, vss) - v_shift;
-        V(ifn, vss) <+ a_buf * V(outn, vss) - v_shift;
+        // source followers, which follow the outputs up to vdd once their sinks are off
+        V(ifp, vss) <+ on * (a_buf * V(outp, vss) - v_shift) + (1.0 - on) * V(outp, vss);
+        V(ifn, vss) <+ on * (a_buf * V(outn, vss) - v_shift) + (1.0 - on) * V(outn, vss);
     end
 endmodule

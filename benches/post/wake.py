@@ -19,6 +19,9 @@ def figures():
     edges, current_mean = bench.lo_average(time, current, EN_RISES, stop)
     final = measure.window_mean(time, current, WINDOW_START, stop)
     settled = measure.settling_time(edges, current_mean, tolerance=0.01, final=final)
+    if settled > WINDOW_START:
+        raise measure.MeasurementError(
+            f"I_q settles {(settled - EN_RISES) * 1e9:.1f} ns after en rises, after the window opens")
 
     return [
         ("conv_gain_db", bench.conversion_gain(data, WINDOW_START)),
