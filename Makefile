@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 CONFIG := signoff/islbleed.toml
 ACTIVATE := . $(VENV)/bin/activate
 
-LAYOUTS := gm_stage bleed quad
+LAYOUTS := gm_stage bleed quad bias
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
