@@ -62,8 +62,8 @@ xrrb ref ped vss sky130_fd_pr__res_high_po_0p35 l=106.63
 
 * error amplifier
 xmnt tail iref vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16 nrd=0.009062 nrs=0.009062   $ 20 uA
-xmir mirror ref dega vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725   $ lvt keeps the tail saturated at 1.62 V
-xmis ctrl sense degb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+xmir mirror ref dega vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0.0725 nrs=0.0725   $ lvt keeps the tail saturated at 1.62 V
+xmis ctrl sense degb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0.0725 nrs=0.0725
 xrda dega tail vss sky130_fd_pr__res_high_po_0p69 l=20.17   $ 10 kohm, for slew
 xrdb degb tail vss sky130_fd_pr__res_high_po_0p69 l=20.17
 xmpa mirror mirror loada vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625   $ lvt leaves the input pair its drain headroom at 1.62 V
