@@ -47,8 +47,14 @@ xrx vx vss vss sky130_fd_pr__res_high_po_0p69 l=12.95   $ 6.5 kohm
 
 * output common-mode sense
 * Each sense resistor is bypassed so that the amplifier's input capacitance makes no pole in the loop.
-xrsp outp sense vss sky130_fd_pr__res_high_po_0p35 l=85.09   $ 80 kohm, 53 RL
-xrsn outn sense vss sky130_fd_pr__res_high_po_0p35 l=85.09
+xrsp1 outp rsp1 vss sky130_fd_pr__res_high_po_0p35 l=20.55   $ 80 kohm, 53 RL, in four segments
+xrsp2 rsp1 rsp2 vss sky130_fd_pr__res_high_po_0p35 l=20.55
+xrsp3 rsp2 rsp3 vss sky130_fd_pr__res_high_po_0p35 l=20.55
+xrsp4 rsp3 sense vss sky130_fd_pr__res_high_po_0p35 l=20.55
+xrsn1 outn rsn1 vss sky130_fd_pr__res_high_po_0p35 l=20.55
+xrsn2 rsn1 rsn2 vss sky130_fd_pr__res_high_po_0p35 l=20.55
+xrsn3 rsn2 rsn3 vss sky130_fd_pr__res_high_po_0p35 l=20.55
+xrsn4 rsn3 sense vss sky130_fd_pr__res_high_po_0p35 l=20.55
 xcsp sense outp sky130_fd_pr__cap_mim_m3_1 w=7 l=7   $ 0.1 pF, bottom plate on the output
 xcsn sense outn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
@@ -56,9 +62,16 @@ xcsn sense outn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * The reference sits halfway between VDD and a 0.39 V pedestal (M1's floor with M3's margin, less MPL's
 * saturation), so the output swing stays centred as the supply moves. The pedestal is a poly drop of a 1/R current.
 xmpr ped pfeed vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058   $ 11.25 uA
-xrped ped pedb vss sky130_fd_pr__res_high_po_0p69 l=45.3   $ 22 kohm
-xrrt vdd ref vss sky130_fd_pr__res_high_po_0p35 l=106.63   $ 100 kohm
-xrrb ref ped vss sky130_fd_pr__res_high_po_0p35 l=106.63
+xrped1 ped rped vss sky130_fd_pr__res_high_po_0p69 l=22.09   $ 22 kohm in two segments
+xrped2 rped pedb vss sky130_fd_pr__res_high_po_0p69 l=22.09
+xrrt1 vdd rrt1 vss sky130_fd_pr__res_high_po_0p35 l=25.93   $ 100 kohm in four segments
+xrrt2 rrt1 rrt2 vss sky130_fd_pr__res_high_po_0p35 l=25.93
+xrrt3 rrt2 rrt3 vss sky130_fd_pr__res_high_po_0p35 l=25.93
+xrrt4 rrt3 ref vss sky130_fd_pr__res_high_po_0p35 l=25.93
+xrrb1 ref rrb1 vss sky130_fd_pr__res_high_po_0p35 l=25.93
+xrrb2 rrb1 rrb2 vss sky130_fd_pr__res_high_po_0p35 l=25.93
+xrrb3 rrb2 rrb3 vss sky130_fd_pr__res_high_po_0p35 l=25.93
+xrrb4 rrb3 ped vss sky130_fd_pr__res_high_po_0p35 l=25.93
 
 * error amplifier
 xmnt tail iref vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16 nrd=0.009062 nrs=0.009062   $ 20 uA

@@ -21,6 +21,12 @@ proc strips {x l nf} {
     return $list
 }
 
+# metal1 to metal3 at x y
+proc lift {x y} {
+    drop $x $y
+    via_m2m3 $x $y
+}
+
 # met3 line from one met2 level to another at x, with both vias
 proc riser {x y1 y2} {
     via_m2m3 $x $y1
@@ -30,15 +36,16 @@ proc riser {x y1 y2} {
 
 draw bias {
     # floor plan: island centres and band levels
-    set block_right 150.0
+    set block_right 133.0
     set bank_x 80.0
     set bank_bottom 1.6
     set iref_bar 34.3
-    set pbank_x 95.0
+    set pbank_x 96.5
     set pair_x 44.0
     set nbottom 8.0
     set ptop 106.0
     set ntap_y 107.0
+    set rbottom 49.0
 
     # channel tracks (metal2) between the bands, shared by nets whose spans do not overlap
     set low {vss 36.0 vdd 36.8 tail 37.6 vrd 37.6 ref 38.4 iref 38.4 sense 39.2 vg 39.2 ped 40.0
@@ -319,11 +326,271 @@ draw bias {
     via_stack 2.08 [expr {$ntap_y + 0.35}] 1 4
     via_stack 2.08 [dict get $low vdd] 2 4
 
+    # vg mirror: xmpgd (D) and xmpgv (V) share one diffusion, drain strips V V V D D V V V
+    set vg_x 71.0
+    pfet xmpg sky130_fd_pr__pfet_01v8_lvt $vg_x $ptop 2 1 16
+    set index 0
+    foreach xs [strips $vg_x 1 16] {
+        if {$index % 2 == 0} {
+            rect metal1 [expr {$xs - 0.115}] $ptop [expr {$xs + 0.115}] [expr {$ntap_y + 0.4}]
+        } elseif {$index in {7 9}} {
+            drop $xs 105.5
+            rect metal1 [expr {$xs - 0.115}] [expr {$ptop - 2.435}] [expr {$xs + 0.115}] [expr {$ptop - 1.9}]
+        } else {
+            drop $xs 104.5
+        }
+        incr index
+    }
+    rect metal1 [expr {$vg_x - 10.155}] [expr {$ptop - 2.435}] [expr {$vg_x + 10.155}] [expr {$ptop - 2.205}]
+    foreach x [list [expr {$vg_x - 11.855}] [expr {$vg_x + 11.855}]] {
+        pfet xmpgdummy[expr {$x > $vg_x}] sky130_fd_pr__pfet_01v8_lvt $x $ptop 2 1 1
+        foreach xs [strips $x 1 1] {
+            rect metal1 [expr {$xs - 0.115}] [expr {$ptop - 2.435}] [expr {$xs + 0.115}] [expr {$ntap_y + 0.4}]
+        }
+        rect metal1 [expr {$x - 0.76}] [expr {$ptop - 2.435}] [expr {$x + 0.76}] [expr {$ptop - 2.205}]
+    }
+    track 56.4 [expr {$vg_x + 1.49}] 105.5
+    track [expr {$vg_x - 9.23}] [expr {$vg_x + 9.23}] 104.5
+    riser 68.4 [dict get $bank_track vcp] 105.5
+    riser 78.7 104.5 [dict get $low vg]
+
+    # vbl replica diode over its source resistor, with a tap column to keep the long fingers near an n-tap
+    set lr_x 116.0
+    pfet xmplr sky130_fd_pr__pfet_01v8 $lr_x $ptop 15 1 8
+    set index 0
+    foreach xs [strips $lr_x 1 8] {
+        if {$index % 2 == 0} {
+            drop $xs 97.0
+        } else {
+            drop $xs 96.0
+            rect metal1 [expr {$xs - 0.115}] [expr {$ptop - 15.435}] [expr {$xs + 0.115}] [expr {$ptop - 14.9}]
+        }
+        incr index
+    }
+    rect metal1 [expr {$lr_x - 5.285}] [expr {$ptop - 15.435}] [expr {$lr_x + 5.285}] [expr {$ptop - 15.205}]
+    rect metal1 [expr {$lr_x - 0.15}] [expr {[dict get $high vbl] - 0.16}] [expr {$lr_x + 0.15}] [expr {$ptop - 15.205}]
+    drop $lr_x [dict get $high vbl]
+    track [expr {$lr_x - 5.36}] [expr {$lr_x + 5.36}] 97.0
+    track [expr {$lr_x - 4.07}] [expr {$lr_x + 4.07}] 96.0
+    rect nsubdiff 108.9 [expr {$ptop - 16.0}] 109.5 $ntap_y
+    rect nsubdiffcont 109.1 [expr {$ptop - 15.8}] 109.3 [expr {$ntap_y - 0.2}]
+    rect locali 109.05 [expr {$ptop - 15.85}] 109.35 [expr {$ntap_y + 0.2}]
+
+    # quad gate level replica, a diode over its poly drop
+    set m3_x 115.5
+    nfet xm3l sky130_fd_pr__nfet_01v8_lvt $m3_x $nbottom 6 0.3 2
+    lassign [strips $m3_x 0.3 2] vx_left vlo_x vx_right
+    drop $vx_left 9.0
+    drop $vx_right 9.0
+    track [expr {$vx_left - 0.2}] 117.2 9.0
+    set top [expr {$nbottom + 6.0}]
+    rect metal1 [expr {$m3_x - 0.44}] [expr {$top + 0.16}] [expr {$m3_x + 0.44}] [expr {$top + 0.39}]
+    rect metal1 [expr {$vlo_x - 0.115}] [expr {$top - 0.1}] [expr {$vlo_x + 0.115}] [expr {$top + 0.39}]
+    rect metal1 [expr {$m3_x - 0.15}] [expr {$top + 0.16}] [expr {$m3_x + 0.15}] [expr {[dict get $low vlo] + 0.16}]
+    drop $m3_x [dict get $low vlo]
+
+    # M1 replica finger between its drain resistor and the Rs chain
+    set m1_x 111.0
+    nfet xm1r sky130_fd_pr__nfet_01v8 $m1_x $nbottom 4.35 0.18 1
+    lassign [strips $m1_x 0.18 1] vrd_x vrs_x
+    drop $vrd_x 9.0
+    drop $vrs_x 10.0
+    track 109.3 [expr {$vrd_x + 0.2}] 9.0
+    track [expr {$vrs_x - 0.2}] 112.7 10.0
+    set top [expr {$nbottom + 4.35}]
+    rect metal1 [expr {$m1_x - 0.15}] [expr {$top + 0.16}] [expr {$m1_x + 0.15}] [expr {[dict get $low vg] + 0.16}]
+    drop $m1_x [dict get $low vg]
+    riser 109.5 9.0 [dict get $low vrd]
+    riser 112.5 10.0 [dict get $low vrs]
+
+    # resistor row, every body starting at rbottom
+    # Bottom heads drop to the lower channel. The series resistors are drawn as equal segments whose
+    # lengths hold each resistor's value, heads included, at the typical corner.
+    set head_low [expr {$rbottom - 2.05}]
+
+    # sense resistors, xrsp (A) and xrsn (B) in four segments each, A B B A A B B A between dummies
+    # The chains end at bottom heads: A1 and B2 on the outputs, and the middle pair on sense.
+    set sense_length 20.55
+    set divider_length 25.93
+    foreach {group x0 length ends} [list \
+            sense 5.0 $sense_length {outp outn sense} \
+            divider 14.5 $divider_length {vdd ped ref}] {
+        place xr$group sky130_fd_pr__res_high_po_0p35 [expr {$x0 + 4.5 * 0.83}] [expr {$rbottom + $length / 2}] \
+            w 0.35 l $length nx 10 guard 0
+        set head_high [expr {$rbottom + $length + 1.0}]
+        for {set i 0} {$i < 10} {incr i} {
+            set r($i) [expr {$x0 + 0.83 * $i}]
+        }
+        lassign $ends a_end b_end middle
+
+        # top joints: A1-A4 and A5-A8 over metal2, B2-B3 and B6-B7 in metal1
+        foreach {from to} {1 4 5 8} {
+            drop $r($from) $head_high
+            drop $r($to) $head_high
+            track [expr {$r($from) - 0.2}] [expr {$r($to) + 0.2}] $head_high
+        }
+        foreach {from to} {2 3 6 7} {
+            rect metal1 [expr {$r($from) - 0.125}] [expr {$head_high - 0.25}] [expr {$r($to) + 0.125}] [expr {$head_high + 0.25}]
+        }
+
+        # bottom joints: A4-A5 and the middle B7-A8 in metal1, B3-B6 over metal2
+        foreach {from to} {4 5 7 8} {
+            rect metal1 [expr {$r($from) - 0.125}] [expr {$head_low + 0.05}] [expr {$r($to) + 0.125}] [expr {$head_low + 0.55}]
+        }
+        drop $r(3) [expr {$rbottom - 0.7}]
+        drop $r(6) [expr {$rbottom - 0.7}]
+        track [expr {$r(3) - 0.2}] [expr {$r(6) + 0.2}] [expr {$rbottom - 0.7}]
+
+        # ends and dummies down to the lower channel
+        foreach {i net} [list 1 $a_end 2 $b_end 7 $middle 0 vss 9 vss] {
+            set y [dict get $low $net]
+            rect metal1 [expr {$r($i) - 0.13}] [expr {$y - 0.16}] [expr {$r($i) + 0.13}] [expr {$head_low + 0.1}]
+            drop $r($i) $y
+        }
+        foreach i {0 9} {
+            rect metal1 [expr {$r($i) - 0.125}] $head_low [expr {$r($i) + 0.125}] [expr {$rbottom + $length + 2.05}]
+        }
+        set first($group) $r(1)
+        set second($group) $r(2)
+        set middle_x($group) $r(7)
+    }
+    track 3.8 [expr {$first(sense) + 0.2}] [dict get $low outp]
+    track [expr {$second(sense) - 0.2}] 26.2 [dict get $low outn]
+
+    # pedestal resistor in two segments, joined at the top
+    set ped_length 22.09
+    place xrped sky130_fd_pr__res_high_po_0p69 24.585 [expr {$rbottom + $ped_length / 2}] w 0.69 l $ped_length nx 2 guard 0
+    rect metal1 23.7 [expr {$rbottom + $ped_length + 0.5}] 25.47 [expr {$rbottom + $ped_length + 1.5}]
+    foreach {x net} {24.0 ped 25.17 pedb} {
+        set y [dict get $low $net]
+        rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$head_low + 0.1}]
+        drop $x $y
+    }
+
+    # error amplifier resistors, D xrla xrda xrdb xrlb D
+    set ea_length 20.17
+    set ea_top [expr {$rbottom + $ea_length + 1.0}]
+    place xrea sky130_fd_pr__res_high_po_0p69 $pair_x [expr {$rbottom + $ea_length / 2}] w 0.69 l $ea_length nx 6 guard 0
+    foreach {i net} {0 vss 1 vdd 2 dega 3 degb 4 vdd 5 vss} {
+        set x [expr {$pair_x + 1.17 * ($i - 2.5)}]
+        set y [dict get $low $net]
+        rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$head_low + 0.1}]
+        drop $x $y
+        if {$i in {0 5}} {
+            rect metal1 [expr {$x - 0.295}] $head_low [expr {$x + 0.295}] [expr {$rbottom + $ea_length + 2.05}]
+        }
+    }
+    track 42.8 [expr {$pair_x - 0.585 + 0.2}] [dict get $low dega]
+    track [expr {$pair_x + 0.585 - 0.2}] 45.2 [dict get $low degb]
+    rect metal1 [expr {$pair_x - 0.88}] [expr {$ea_top - 0.3}] [expr {$pair_x + 0.88}] [expr {$ea_top + 0.3}]
+    lift $pair_x $ea_top
+    span metal3 [expr {$pair_x - 0.3}] [dict get $low tail] [expr {$pair_x + 0.3}] $ea_top
+    via_m2m3 $pair_x [dict get $low tail]
+    foreach {x y} {42.245 105.5 45.755 104.7} {
+        lift $x $ea_top
+        span metal3 [expr {$x - 0.3}] $ea_top [expr {$x + 0.3}] $y
+        via_m2m3 $x $y
+    }
+
+    # vbp line resistors under their devices
+    foreach {name x length net_y} [list xrxs $xs_left 20.17 105.5 xrbr $replica_source 5.07 104.7] {
+        set x [expr {$name eq "xrxs" ? 52.5 : $x}]
+        place $name sky130_fd_pr__res_high_po_0p69 $x [expr {$rbottom + $length / 2}] w 0.69 l $length guard 0
+        set y [dict get $low vdd]
+        rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$head_low + 0.1}]
+        drop $x $y
+        set head [expr {$rbottom + $length + 1.0}]
+        lift $x $head
+        span metal3 [expr {$x - 0.3}] $head [expr {$x + 0.3}] $net_y
+        via_m2m3 $x $net_y
+    }
+
+    # Rs replica chain, six units in series from vrs (right) to vss (left)
+    set rs_x 80.0
+    place xrs sky130_fd_pr__res_high_po_5p73 $rs_x [expr {$rbottom + 0.813}] w 5.73 l 1.626 nx 6 guard 0
+    for {set i 0} {$i < 5} {incr i} {
+        set x [expr {$rs_x + 6.21 * ($i - 2.0)}]
+        if {$i % 2 == 0} {
+            rect metal1 [expr {$x - 0.3}] [expr {$rbottom + 2.3}] [expr {$x + 0.3}] [expr {$rbottom + 2.9}]
+        } else {
+            rect metal1 [expr {$x - 0.3}] [expr {$head_low + 0.1}] [expr {$x + 0.3}] [expr {$head_low + 0.7}]
+        }
+    }
+    foreach {x net} [list [expr {$rs_x - 6.21 * 2.5}] vss [expr {$rs_x + 6.21 * 2.5}] vrs] {
+        set y [dict get $low $net]
+        rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$head_low + 0.1}]
+        drop $x $y
+    }
+
+    # vg drain resistor and the sink filter resistor beside the chain
+    set rvd_length 11.75
+    place xrvd sky130_fd_pr__res_high_po_0p69 101.3 [expr {$rbottom + $rvd_length / 2}] w 0.69 l $rvd_length guard 0
+    place xrbn sky130_fd_pr__res_high_po_0p69 99.8 [expr {$rbottom + 0.505}] w 0.69 l 1.01 guard 0
+    foreach {x net} {101.3 vg 99.8 vbn} {
+        set y [dict get $low $net]
+        rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$head_low + 0.1}]
+        drop $x $y
+    }
+    set head [expr {$rbottom + $rvd_length + 1.0}]
+    lift 101.3 $head
+    span metal3 101.0 [dict get $low vrd] 101.6 $head
+    via_m2m3 101.3 [dict get $low vrd]
+    drop 99.8 [expr {$rbottom + 2.0}]
+    track 98.3 100.0 [expr {$rbottom + 2.0}]
+    via_m2m3 98.5 [expr {$rbottom + 2.0}]
+
+    # quad gate and vbl replica resistors
+    set rx_length 12.95
+    place xrx sky130_fd_pr__res_high_po_0p69 117.0 [expr {$rbottom + $rx_length / 2}] w 0.69 l $rx_length guard 0
+    set y [dict get $low vss]
+    rect metal1 116.87 [expr {$y - 0.16}] 117.13 [expr {$head_low + 0.1}]
+    drop 117.0 $y
+    set head [expr {$rbottom + $rx_length + 1.0}]
+    lift 117.0 $head
+    riser 117.0 9.0 $head
+    place xrlr sky130_fd_pr__res_high_po_2p85 120.5 [expr {$rbottom + 1.22}] w 2.85 l 2.44 guard 0
+    set y [dict get $low vdd]
+    rect metal1 120.37 [expr {$y - 0.16}] 120.63 [expr {$head_low + 0.1}]
+    drop 120.5 $y
+    set head [expr {$rbottom + 2.44 + 1.0}]
+    lift 120.5 $head
+    span metal3 120.2 $head 120.8 97.0
+    via_m2m3 120.5 97.0
+
+    # bank lines out to the channels
+    riser 63.5 [dict get $bank_track tail] [dict get $low tail]
+    riser 74.5 [dict get $bank_track vbp] [dict get $high vbp]
+    riser 89.0 [dict get $bank_track vbl] [dict get $high vbl]
+    drop 100.3 [expr {$iref_bar + 0.2}]
+    rect metal2 100.05 [expr {$iref_bar - 0.05}] 100.55 [expr {$iref_bar + 1.2}]
+    riser 100.3 [expr {$iref_bar + 1.0}] [dict get $low iref]
+    track 95.4 97.345 105.4
+    riser 95.6 105.4 [dict get $low ped]
+    track [expr {$pbank_x + 7.385}] 104.8 103.8
+    riser 104.6 103.8 [dict get $low vlo]
+    lift 30.5 0.35
+    riser 30.5 0.35 [dict get $low vss]
+
+    # channel tracks
+    set last [expr {$block_right - 0.5}]
+    foreach {net x1 x2} [list \
+            vss 0.5 $last vdd 0.5 $last tail 43.8 63.7 vrd 101.1 109.7 \
+            ref [expr {$middle_x(divider) - 0.2}] 37.7 iref 100.1 $last \
+            sense [expr {$middle_x(sense) - 0.2}] 36.7 vg 78.5 $last \
+            ped [expr {$second(divider) - 0.2}] 95.8 pedb 24.97 33.45 vlo 104.4 $last \
+            en 32.3 $last enb 119.3 128.7 vbn 99.6 $last vrs 95.325 112.7] {
+        track $x1 $x2 [dict get $low $net]
+    }
+    track 50.3 74.7 [dict get $high vbp]
+    track 33.1 131.2 [dict get $high en]
+    track 88.8 $last [dict get $high vbl]
+    riser 131.0 [dict get $low en] [dict get $high en]
+
     # substrate tap row under the nmos band
     tap_row psub 0.5 [expr {$block_right - 0.5}] 0.0
 
     # feed and sink diode lines between the banks
-    foreach {net x} {pfeed 93.0 vbnd 98.5} {
+    foreach {net x} {pfeed 94.5 vbnd 98.5} {
         riser $x [dict get $bank_track $net] [dict get $pbank_track $net]
     }
 
@@ -331,7 +598,25 @@ draw bias {
     tap_row nsub 0.5 [expr {$block_right - 0.5}] $ntap_y
     rect nwell 0.0 89.5 $block_right [expr {$ntap_y + 1.2}]
 
-    pin iref metal1 [expr {$bank_x - $bank_reach + 2.5}] $iref_bar [expr {$bank_x - $bank_reach + 4.5}] [expr {$iref_bar + 0.4}]
+    # ports and probed nets
+    set last [expr {$block_right - 0.5}]
+    foreach net {iref vg vlo en vbn} {
+        set y [dict get $low $net]
+        pin $net metal2 [expr {$last - 1.0}] [expr {$y - 0.2}] $last [expr {$y + 0.2}]
+    }
+    set y [dict get $high vbl]
+    pin vbl metal2 [expr {$last - 1.0}] [expr {$y - 0.2}] $last [expr {$y + 0.2}]
+    set y [dict get $high vbp]
+    pin vbp metal2 50.3 [expr {$y - 0.2}] 51.3 [expr {$y + 0.2}]
+    pin outp metal3 3.7 35.5 4.3 36.5
+    pin outn metal3 25.7 35.5 26.3 36.5
     pin vdd metal1 0.6 [expr {$ntap_y + 0.1}] 1.6 [expr {$ntap_y + 0.6}]
     pin vss metal1 0.6 0.1 1.6 0.6
+    foreach net {sense ref ped} {
+        set y [dict get $low $net]
+        tag $net metal2 33.0 [expr {$y - 0.2}] 34.0 [expr {$y + 0.2}]
+    }
+    tag ctrl metal2 [expr {$pair_x - 1.0}] 6.2 $pair_x 6.6
+    tag pfeed metal2 [expr {$bank_x - 1.0}] [expr {[dict get $bank_track pfeed] - 0.2}] $bank_x [expr {[dict get $bank_track pfeed] + 0.2}]
+    tag vcp metal2 [expr {$bank_x - 1.0}] [expr {[dict get $bank_track vcp] - 0.2}] $bank_x [expr {[dict get $bank_track vcp] + 0.2}]
 }
