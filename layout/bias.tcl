@@ -47,6 +47,22 @@ draw bias {
     set ntap_y 107.0
     set rbottom 49.0
 
+    # power-down switch sizes, width and length (xmsd: each of its two fingers)
+    array set switch_size {
+        xmie {0.42 0.15}
+        xmpe {0.84 0.15}
+        xmcl {6 0.5}
+        xmsg {1 0.5}
+        xmsl {1 0.5}
+        xmsn {1 0.5}
+        xmuf {1 0.5}
+        xmuc {1 0.5}
+        xmul {1 0.5}
+        xmub {1 0.5}
+        xmua {1 0.5}
+        xmsd {4 0.15}
+    }
+
     # channel tracks (metal2) between the bands, shared by nets whose spans do not overlap
     set low {vss 36.0 vdd 36.8 tail 37.6 vrd 37.6 ref 38.4 iref 38.4 sense 39.2 vg 39.2 ped 40.0
         pedb 40.8 vlo 40.8 en 41.6 enb 42.4 dega 42.4 vbn 43.2 degb 43.2 vrs 44.0 outp 44.8 outn 45.6}
@@ -267,7 +283,7 @@ draw bias {
     track 41.145 46.855 105.5
     track 43.345 45.955 104.7
     track 39.855 48.145 103.9
-    track 34.9 47.5 103.1
+    track 34.3 47.5 103.1
 
     # vbp line: steering device xmpx and bleed replica xmpbr
     pfet xmpx sky130_fd_pr__pfet_01v8_lvt 52.5 $ptop 4 1 2
@@ -288,7 +304,7 @@ draw bias {
     drop $replica_drain 102.5
     drop $replica_source 104.7
     track [expr {$replica_source - 0.2}] [expr {$replica_source + 0.2}] 104.7
-    track 32.7 [expr {$replica_drain + 0.2}] 102.5
+    track 32.1 [expr {$replica_drain + 0.2}] 102.5
 
     # pair and load lines
     riser 40.4 7.2 103.9
@@ -585,6 +601,79 @@ draw bias {
     track 33.1 131.2 [dict get $high en]
     track 88.8 $last [dict get $high vbl]
     riser 131.0 [dict get $low en] [dict get $high en]
+
+    # power-down pull-downs, sources on the tap rail and gates up to the lower channel
+    # Each entry is the device, its x, its drain net, the x of the drain's metal3 line and its gate net.
+    set pulldowns {
+        xmcl 119.5 iref 118.5 enb
+        xmsg 122.0 vg 121.0 enb
+        xmsl 124.5 vlo 123.5 enb
+        xmsn 127.0 vbn 126.0 enb
+        xmie 129.5 enb 128.5 en
+    }
+    foreach {name x drain line gate} $pulldowns {
+        lassign $switch_size($name) w l
+        nfet $name sky130_fd_pr__nfet_01v8 $x $nbottom $w $l 1
+        lassign [strips $x $l 1] drain_x source_x
+        rect metal1 [expr {$source_x - 0.115}] 0.3 [expr {$source_x + 0.115}] $nbottom
+        set y [expr {$nbottom + $w / 2.0}]
+        drop $drain_x $y
+        track [expr {$line - 0.2}] [expr {$drain_x + 0.2}] $y
+        if {$drain eq "enb"} {
+            riser $line $y [dict get $low enb]
+            span metal3 [expr {$line - 0.3}] [dict get $low enb] [expr {$line + 0.3}] [expr {$ptop - 0.5}]
+        } else {
+            riser $line $y [dict get $low $drain]
+        }
+        set top [expr {$nbottom + $w}]
+        rect metal1 [expr {$x - 0.15}] [expr {$top + 0.16}] [expr {$x + 0.15}] [expr {[dict get $low $gate] + 0.16}]
+        drop $x [dict get $low $gate]
+    }
+
+    # divider switch, two fingers side by side with the drains inside
+    lassign $switch_size(xmsd) w l
+    set y [expr {$nbottom + $w / 2.0}]
+    foreach {index x} {0 32.5 1 34.0} {
+        nfet xmsd$index sky130_fd_pr__nfet_01v8 $x $nbottom $w $l 1
+        lassign [strips $x $l 1] left right
+        set drain_x [expr {$index == 0 ? $right : $left}]
+        set source_x [expr {$index == 0 ? $left : $right}]
+        rect metal1 [expr {$source_x - 0.115}] 0.3 [expr {$source_x + 0.115}] $nbottom
+        drop $drain_x $y
+        rect metal1 [expr {$x - 0.15}] [expr {$nbottom + $w + 0.16}] [expr {$x + 0.15}] [expr {[dict get $low en] + 0.16}]
+        drop $x [dict get $low en]
+    }
+    track 32.3 34.2 $y
+    riser 33.25 $y [dict get $low pedb]
+
+    # power-down pull-ups, sources on the n-tap rail and gates down to the upper channel
+    track 99.3 122.7 [dict get $pbank_track pfeed]
+    # Each entry is the device, its x, and the x and level where its drain joins its line (none: on the drain).
+    set pullups {
+        xmub 33.3 vbp 32.3 102.5
+        xmua 35.5 ctrl 34.5 103.1
+        xmuc 57.0 vcp none 105.5
+        xmuf 123.5 pfeed 122.5 103.0
+        xmul 125.5 vbl 124.9 79.6
+        xmpe 127.5 enb 128.5 105.5
+    }
+    foreach {name x drain line level} $pullups {
+        lassign $switch_size($name) w l
+        pfet $name sky130_fd_pr__pfet_01v8 $x $ptop $w $l 1
+        lassign [strips $x $l 1] drain_x source_x
+        rect metal1 [expr {$source_x - 0.115}] $ptop [expr {$source_x + 0.115}] [expr {$ntap_y + 0.4}]
+        drop $drain_x [expr {$ptop - 0.5}]
+        if {$line ne "none"} {
+            track [expr {min($drain_x, $line) - 0.2}] [expr {max($drain_x, $line) + 0.2}] [expr {$ptop - 0.5}]
+            via_m2m3 $line [expr {$ptop - 0.5}]
+            if {$level != $ptop - 0.5} {
+                riser $line $level [expr {$ptop - 0.5}]
+            }
+        }
+        set bottom [expr {$ptop - $w}]
+        rect metal1 [expr {$x - 0.15}] [expr {[dict get $high en] - 0.16}] [expr {$x + 0.15}] [expr {$bottom - 0.205}]
+        drop $x [dict get $high en]
+    }
 
     # substrate tap row under the nmos band
     tap_row psub 0.5 [expr {$block_right - 0.5}] 0.0
