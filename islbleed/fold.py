@@ -14,7 +14,9 @@ RAILS = ("vdd", "vss")
 SUBSTRATE = "VSUBS"
 GROUND = "0"
 MOS = re.compile(r"^sky130_fd_pr__[np]fet_")
-NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
+NUMBER = re.compile(r"^([-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?)(meg|[tgkmunpfa])?$", re.IGNORECASE)
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+         "f": 1e-15, "a": 1e-18}
 GEOMETRY = ("ad", "pd", "as", "ps")
 
 
@@ -39,9 +41,11 @@ def logical_lines(text):
 
 
 def number(text, where):
-    if not NUMBER.match(text):
+    """A SPICE number, with its scale suffix: Magic writes a large perimeter as 1.12994k."""
+    match = NUMBER.match(text)
+    if not match:
         raise FoldError(f"{where}: '{text}' is not a number")
-    return float(text)
+    return float(match.group(1)) * SCALE.get((match.group(4) or "").lower(), 1.0)
 
 
 def schematic_ports(text, name):
@@ -91,7 +95,7 @@ class Transistor:
 
 
 def number_or_text(value):
-    return float(value) if NUMBER.match(value) else value
+    return number(value, "") if NUMBER.match(value) else value
 
 
 def format_value(value):

@@ -98,6 +98,19 @@ def test_command_fails_on_a_missing_file(tmp_path, capsys):
     assert "fold failed" in capsys.readouterr().err
 
 
+def test_scaled_geometry_is_read_with_its_suffix():
+    # Magic gives a whole net's diffusion to one finger and writes its perimeter as 1.12994k.
+    scaled = (CASES / "fold_scaled_extracted.spice").read_text()
+    text, summary = fold.fold(scaled, SCHEMATIC)
+    print("fold summary:", summary)
+    pair = [(words, params) for words, params in transistors(text) if words[2] == "in"]
+    assert len(pair) == 1
+    _, params = pair[0]
+    assert params["as"] == pytest.approx(162.0978 / 3)
+    assert params["ps"] == pytest.approx((4.6 + 4.6 + 1129.94) / 3)
+    assert summary["dummies"] == 1
+
+
 def test_untied_substrate_goes_to_ground():
     text, _ = fold.fold(EXTRACTED, SCHEMATIC)
     assert "VSUBS" not in text
