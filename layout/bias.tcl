@@ -1,39 +1,6 @@
 # Bias block layout
 source [file join [file dirname [info script]] draw.tcl]
 
-# place an nfet by the bottom edge of its diffusion, gate contacts on top
-proc nfet {name device x bottom w l nf} {
-    place $name $device $x [expr {$bottom + $w / 2.0 + 0.155}] w $w l $l nf $nf guard 0 full_metal 1 topc 1 botc 0
-}
-
-# place a pfet by the top edge of its diffusion, gate contacts below
-proc pfet {name device x top w l nf} {
-    place $name $device $x [expr {$top - $w / 2.0 - 0.095}] w $w l $l nf $nf guard 0 full_metal 1 topc 0 botc 1
-}
-
-# x of the source and drain strips of a device placed at x, left to right
-proc strips {x l nf} {
-    set pitch [expr {$l + 0.29}]
-    set list {}
-    for {set i 0} {$i <= $nf} {incr i} {
-        lappend list [expr {$x + ($i - $nf / 2.0) * $pitch}]
-    }
-    return $list
-}
-
-# metal1 to metal3 at x y
-proc lift {x y} {
-    drop $x $y
-    via_m2m3 $x $y
-}
-
-# met3 line from one met2 level to another at x, with both vias
-proc riser {x y1 y2} {
-    via_m2m3 $x $y1
-    via_m2m3 $x $y2
-    span metal3 [expr {$x - 0.3}] $y1 [expr {$x + 0.3}] $y2
-}
-
 draw bias {
     # floor plan: island centres and band levels
     set block_right 133.0

@@ -34,6 +34,30 @@ proc place {name device x y args} {
     select clear
 }
 
+# place a kit nfet by the bottom edge of its diffusion, gate contacts on top
+proc nfet {name device x bottom w l nf} {
+    place $name $device $x [expr {$bottom + $w / 2.0 + 0.155}] w $w l $l nf $nf guard 0 full_metal 1 topc 1 botc 0
+}
+
+# place a kit pfet by the top edge of its diffusion, gate contacts below
+proc pfet {name device x top w l nf} {
+    place $name $device $x [expr {$top - $w / 2.0 - 0.095}] w $w l $l nf $nf guard 0 full_metal 1 topc 0 botc 1
+}
+
+# x of the source and drain strips of a device placed at x, left to right
+# Fingers shorter than 0.19 um alternate their gate contacts, which spreads the strips to 0.48 um.
+proc strips {x l nf} {
+    set pitch [expr {$l + 0.29}]
+    if {$nf > 1 && $pitch < 0.48} {
+        set pitch 0.48
+    }
+    set list {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        lappend list [expr {$x + ($i - $nf / 2.0) * $pitch}]
+    }
+    return $list
+}
+
 # drop a metal1 stripe at x to metal2 at y through one via1
 proc drop {x y} {
     rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
@@ -64,6 +88,19 @@ proc via_m3m4 {x y} {
     rect metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
     rect metal4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
     rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+# metal1 to metal3 at x y
+proc lift {x y} {
+    drop $x $y
+    via_m2m3 $x $y
+}
+
+# metal3 line at x between two metal2 levels, with a via at each end
+proc riser {x y1 y2} {
+    via_m2m3 $x $y1
+    via_m2m3 $x $y2
+    span metal3 [expr {$x - 0.3}] $y1 [expr {$x + 0.3}] $y2
 }
 
 # stack vias over one spot, from level to level (0 li, 1 metal1 ... 4 metal4)
