@@ -67,9 +67,7 @@ draw bias {
         set top [expr {$bank_bottom + $width}]
         foreach side {-1 1} {
             set x [expr {$bank_x + $side * $offset}]
-            set y [expr {$bank_bottom + $width / 2 + 0.155}]
-            place x${name}[expr {$side < 0 ? "l" : "r"}] sky130_fd_pr__nfet_01v8 $x $y \
-                w $width l 1 nf $fingers guard 0 full_metal 1 topc 1 botc 0
+            nfet x${name}[expr {$side < 0 ? "l" : "r"}] sky130_fd_pr__nfet_01v8 $x $bank_bottom $width 1 $fingers
 
             # strips: drain in the middle of a pair, or on the outer side of a single finger
             if {$fingers == 2} {
@@ -144,8 +142,7 @@ draw bias {
         set reach [expr {$offset + $half}]
         foreach side $sides {
             set x [expr {$pbank_x + $side * $offset}]
-            place x${name}[expr {$side < 0 ? "l" : "r"}] sky130_fd_pr__pfet_01v8 $x [expr {$ptop - 2.595}] \
-                w 5 l 1 nf $fingers guard 0 full_metal 1 topc 0 botc 1
+            pfet x${name}[expr {$side < 0 ? "l" : "r"}] sky130_fd_pr__pfet_01v8 $x $ptop 5 1 $fingers
             if {$fingers == 2} {
                 set drain_x $x
                 set source_x [list [expr {$x - 1.29}] [expr {$x + 1.29}]]
@@ -391,8 +388,9 @@ draw bias {
     # lengths hold each resistor's value, heads included, at the typical corner.
     set head_low [expr {$rbottom - 2.05}]
 
-    # sense resistors, xrsp (A) and xrsn (B) in four segments each, A B B A A B B A between dummies
-    # The chains end at bottom heads: A1 and B2 on the outputs, and the middle pair on sense.
+    # sense resistors xrsp (A) and xrsn (B), and divider halves xrrt (A) and xrrb (B)
+    # Each is four segments, A B B A A B B A between dummies. The chains end at bottom heads: A1 and B2
+    # on the outer nets, and the middle pair on sense or ref.
     set sense_length 20.55
     set divider_length 25.93
     foreach {group x0 length ends} [list \
@@ -476,8 +474,7 @@ draw bias {
     }
 
     # vbp line resistors under their devices
-    foreach {name x length net_y} [list xrxs $xs_left 20.17 105.5 xrbr $replica_source 5.07 104.7] {
-        set x [expr {$name eq "xrxs" ? 52.5 : $x}]
+    foreach {name x length net_y} [list xrxs 52.5 20.17 105.5 xrbr $replica_source 5.07 104.7] {
         place $name sky130_fd_pr__res_high_po_0p69 $x [expr {$rbottom + $length / 2}] w 0.69 l $length guard 0
         set y [dict get $low vdd]
         rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$head_low + 0.1}]
@@ -540,7 +537,10 @@ draw bias {
     span metal3 120.2 $head 120.8 97.0
     via_m2m3 120.5 97.0
 
-    # bank lines out to the channels
+    # bank lines, between the banks and out to the channels
+    foreach {net x} {pfeed 94.5 vbnd 98.5} {
+        riser $x [dict get $bank_track $net] [dict get $pbank_track $net]
+    }
     riser 63.5 [dict get $bank_track tail] [dict get $low tail]
     riser 74.5 [dict get $bank_track vbp] [dict get $high vbp]
     riser 89.0 [dict get $bank_track vbl] [dict get $high vbl]
@@ -614,8 +614,8 @@ draw bias {
     riser 33.25 $y [dict get $low pedb]
 
     # power-down pull-ups, sources on the n-tap rail and gates down to the upper channel
-    track 99.3 122.7 [dict get $pbank_track pfeed]
     # Each entry is the device, its x, and the x and level where its drain joins its line (none: on the drain).
+    track 99.3 122.7 [dict get $pbank_track pfeed]
     set pullups {
         xmub 33.3 vbp 32.3 102.5
         xmua 35.5 ctrl 34.5 103.1
@@ -645,17 +645,11 @@ draw bias {
     # substrate tap row under the nmos band
     tap_row psub 0.5 [expr {$block_right - 0.5}] 0.0
 
-    # feed and sink diode lines between the banks
-    foreach {net x} {pfeed 94.5 vbnd 98.5} {
-        riser $x [dict get $bank_track $net] [dict get $pbank_track $net]
-    }
-
     # n-tap row over the pmos band
     tap_row nsub 0.5 [expr {$block_right - 0.5}] $ntap_y
     rect nwell 0.0 89.5 $block_right [expr {$ntap_y + 1.2}]
 
     # ports and probed nets
-    set last [expr {$block_right - 0.5}]
     foreach net {iref vg vlo en vbn} {
         set y [dict get $low $net]
         pin $net metal2 [expr {$last - 1.0}] [expr {$y - 0.2}] $last [expr {$y + 0.2}]
