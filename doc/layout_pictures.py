@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 import klayout.lay as lay
 
-BLOCKS = ["gm_stage", "bleed", "quad"]
+BLOCKS = ["gm_stage", "bleed", "quad", "bias"]
 LAYERS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
 WIDTH = 640
 
