@@ -41,9 +41,9 @@ xrlr vdd lr vss sky130_fd_pr__res_high_po_2p85 l=2.44   $ one MPL source unit
 * The replica runs at the quad's current density on a poly drop of 0.29 V. The running LO lifts the mean
 * source node by about 70 mV over this, which puts the mean dp near 0.37 V and leaves the on switch
 * its margin at the trough of the output swing at 1.62 V.
-xmpv vlo pfeed vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145   $ 45 uA
-xm3l vlo vlo vx vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.3 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 nrd=0.02417 nrs=0.02417   $ two quad fingers
-xrx vx vss vss sky130_fd_pr__res_high_po_0p69 l=12.95   $ 6.5 kohm
+xmpv vlo pfeed vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0.00725 nrs=0.00725   $ 90 uA, to charge the LO coupling capacitors from en
+xm3l vlo vlo vx vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.3 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 nrd=0.01208 nrs=0.01208   $ four quad fingers
+xrx vx vss vss sky130_fd_pr__res_high_po_0p69 l=5.92   $ 3.3 kohm
 
 * output common-mode sense
 * Each sense resistor is bypassed so that the amplifier's input capacitance makes no pole in the loop.
