@@ -763,3 +763,35 @@ outputs sit at vdd, so the amplifier drives ctrl from 1.80 V down to 0.45 V and 
 outputs undershoot to 0.94 V at 250 ns. I_q is within 1% by 293 to 438 ns after en rises over the
 corners (ss_hot last), and the wake bench fails its run if it is later than the window's 500 ns. A
 faster vlo would widen that margin.
+* Follower sink line: the sinks' drains couple the IF common mode into their gates. On the reference
+  diode that would reach the bleed feed and bypass the loop amplifier, so the sinks have their own diode,
+  fed from the PMOS bank.
+* vg line: the replica finger's drain sits a resistor drop below vg, at M1's own Vds, because the short
+  channel's DIBL would otherwise cost M1 about 15% of its current against the replica.
+* vbl line: the MPL gates hold about 7 pF, and the line runs at 64 uA to charge them within the start-up
+  window.
+* Quad gate level: the running LO lifts the mean source node by about 70 mV over the replica, which puts
+  the mean dp near 0.37 V and leaves the on switch its margin at the trough of the output swing at
+  1.62 V. The line runs at 90 uA since the power-down mode (below).
+* Common-mode reference: the 0.39 V pedestal is M1's floor with the switches' margin, less MPL's
+  saturation, and it is the poly drop of a 1/R current.
+* vbp line: the 80 uA feed keeps the steered share inside the steering device's range at every corner,
+  and a PMOS steering device keeps its headroom when vbp is low at ss.
+
+Slow quad gate level from en
+----------------------------
+
+The bias block's own row holds the last of vg, vbl, vlo and vbn within 1% of its level 400 ns after en
+rises, so that the mixer's wake window at 500 ns finds the core biased. With the quad gate level fed at
+45 uA, vlo took 478, 557 and 428 ns at tt, ss_hot and ff_hot (schematic, bias bench), while the other
+lines were within 1% by 217 ns. Its feed first slewed the 7.8 pF of LO coupling and switch gates from
+0 V through the 5 kohm gate resistors, and the replica's 8.8 kohm output resistance then left a time
+constant near 100 ns. The feed is now 90 uA, with the replica doubled to four quad fingers and its poly
+drop resistor halved (l 5.92), so vlo keeps its level (within 0.1 mV at ss_hot) at half the output
+resistance. The bias bench gives 302, 350 and 270 ns on the schematic, the supply current rises by
+45 uA to 5.90 mA at tt, and the gain at tt and ff_hot moves by under 0.003 dB.
+
+At ss_hot the slow vlo had also cost the rows that open their window 500 ns after a start. In
+one-corner runs on the schematic bias block, I_q settled 347 ns after en rose instead of 438 ns, the
+wake gain rose from 12.41 to 12.55 dB and the function gain from 12.41 to 12.55 dB, because vlo and with
+it the mean source node (0.339 against 0.353 V) had not reached their levels when the window opened.
