@@ -761,8 +761,9 @@ slewing. On the schematic bias block at tt, iref is up about 20 ns after en rise
 quad's LO coupling capacitors from 0 V, and it is at 0.49 V at 100 ns. Until the quad conducts, the
 outputs sit at vdd, so the amplifier drives ctrl from 1.80 V down to 0.45 V and back to 0.87 V, and the
 outputs undershoot to 0.94 V at 250 ns. I_q is within 1% by 293 to 438 ns after en rises over the
-corners (ss_hot last), and the wake bench fails its run if it is later than the window's 500 ns. A
-faster vlo would widen that margin.
+corners (ss_hot last), and the wake bench fails its run if it is later than the window's 500 ns. These
+figures are from the first power-down commit, with vlo fed at 45 uA. The next note gives the faster
+quad gate level that followed.
 * Follower sink line: the sinks' drains couple the IF common mode into their gates. On the reference
   diode that would reach the bleed feed and bypass the loop amplifier, so the sinks have their own diode,
   fed from the PMOS bank.
