@@ -7,7 +7,7 @@ draw bias {
     set bank_x 80.0
     set bank_bottom 1.6
     set iref_bar 34.3
-    set pbank_x 96.5
+    set pbank_x 97.7
     set pair_x 44.0
     set nbottom 8.0
     set ptop 106.0
@@ -124,14 +124,14 @@ draw bias {
         mpr 1 ped
         mpf 1 pfeed
         mpn 1 vbnd
-        mpv 2 vlo
+        mpv 4 vlo
         mpdummy 1 vdd
     }
     set pbank_track {ped 105.4 vbnd 104.6 vlo 103.8 pfeed 103.0}
     set pbottom [expr {$ptop - 5.0}]
     set reach 0.0
     foreach {name fingers drain} $pbank {
-        set half [expr {$fingers == 2 ? 1.435 : 0.79}]
+        set half [expr {($fingers * 1.29 + 0.29) / 2}]
         if {$name eq "mpr"} {
             set offset 0.0
             set sides {1}
@@ -143,24 +143,37 @@ draw bias {
         foreach side $sides {
             set x [expr {$pbank_x + $side * $offset}]
             pfet x${name}[expr {$side < 0 ? "l" : "r"}] sky130_fd_pr__pfet_01v8 $x $ptop 5 1 $fingers
-            if {$fingers == 2} {
-                set drain_x $x
-                set source_x [list [expr {$x - 1.29}] [expr {$x + 1.29}]]
-            } else {
+
+            # strips: a single finger drains on its outer side, wider units alternate from sources at both ends
+            if {$fingers == 1} {
                 set drain_x [expr {$x + $side * 0.645}]
                 set source_x [list [expr {$x - $side * 0.645}]]
+            } else {
+                set drain_x {}
+                set source_x {}
+                set index 0
+                foreach xs [strips $x 1 $fingers] {
+                    if {$index % 2 == 0} {
+                        lappend source_x $xs
+                    } else {
+                        lappend drain_x $xs
+                    }
+                    incr index
+                }
             }
             if {$drain eq "vdd"} {
-                lappend source_x $drain_x
+                lappend source_x {*}$drain_x
             }
             foreach xs $source_x {
                 rect metal1 [expr {$xs - 0.115}] $ptop [expr {$xs + 0.115}] [expr {$ntap_y + 0.4}]
             }
             if {[dict exists $pbank_track $drain]} {
-                drop $drain_x [dict get $pbank_track $drain]
-                lappend pbank_drains($drain) $drain_x
+                foreach xs $drain_x {
+                    drop $xs [dict get $pbank_track $drain]
+                    lappend pbank_drains($drain) $xs
+                }
             }
-            set strap_x [expr {$fingers == 2 ? 1.125 : 0.48}]
+            set strap_x [expr {$half - 0.31}]
             rect metal1 [expr {$x - $strap_x}] [expr {$pbottom - 0.435}] [expr {$x + $strap_x}] [expr {$pbottom - 0.205}]
             if {$drain in {pfeed vdd}} {
                 span metal1 [expr {$drain_x - $side * 0.115}] [expr {$pbottom - 0.435}] [expr {$drain_x + $side * 0.115}] [expr {$pbottom + 0.1}]
@@ -335,7 +348,7 @@ draw bias {
     riser 78.7 104.5 [dict get $low vg]
 
     # vbl replica diode over its source resistor, with a tap column to keep the long fingers near an n-tap
-    set lr_x 116.0
+    set lr_x 119.0
     pfet xmplr sky130_fd_pr__pfet_01v8 $lr_x $ptop 15 1 8
     set index 0
     foreach xs [strips $lr_x 1 8] {
@@ -352,20 +365,31 @@ draw bias {
     drop $lr_x [dict get $high vbl]
     track [expr {$lr_x - 5.36}] [expr {$lr_x + 5.36}] 97.0
     track [expr {$lr_x - 4.07}] [expr {$lr_x + 4.07}] 96.0
-    rect nsubdiff 108.9 [expr {$ptop - 16.0}] 109.5 $ntap_y
-    rect nsubdiffcont 109.1 [expr {$ptop - 15.8}] 109.3 [expr {$ntap_y - 0.2}]
-    rect locali 109.05 [expr {$ptop - 15.85}] 109.35 [expr {$ntap_y + 0.2}]
+    set tap_x [expr {$lr_x - 6.8}]
+    rect nsubdiff [expr {$tap_x - 0.3}] [expr {$ptop - 16.0}] [expr {$tap_x + 0.3}] $ntap_y
+    rect nsubdiffcont [expr {$tap_x - 0.1}] [expr {$ptop - 15.8}] [expr {$tap_x + 0.1}] [expr {$ntap_y - 0.2}]
+    rect locali [expr {$tap_x - 0.15}] [expr {$ptop - 15.85}] [expr {$tap_x + 0.15}] [expr {$ntap_y + 0.2}]
 
     # quad gate level replica, a diode over its poly drop
     set m3_x 115.5
-    nfet xm3l sky130_fd_pr__nfet_01v8_lvt $m3_x $nbottom 6 0.3 2
-    lassign [strips $m3_x 0.3 2] vx_left vlo_x vx_right
-    drop $vx_left 9.0
-    drop $vx_right 9.0
-    track [expr {$vx_left - 0.2}] 117.2 9.0
-    set top [expr {$nbottom + 6.0}]
-    rect metal1 [expr {$m3_x - 0.44}] [expr {$top + 0.16}] [expr {$m3_x + 0.44}] [expr {$top + 0.39}]
-    rect metal1 [expr {$vlo_x - 0.115}] [expr {$top - 0.1}] [expr {$vlo_x + 0.115}] [expr {$top + 0.39}]
+    set m3_width 6.0
+    set m3_fingers 4
+    nfet xm3l sky130_fd_pr__nfet_01v8_lvt $m3_x $nbottom $m3_width 0.3 $m3_fingers
+    set top [expr {$nbottom + $m3_width}]
+    set vx_x {}
+    set index 0
+    foreach xs [strips $m3_x 0.3 $m3_fingers] {
+        if {$index % 2 == 0} {
+            drop $xs 9.0
+            lappend vx_x $xs
+        } else {
+            rect metal1 [expr {$xs - 0.115}] [expr {$top - 0.1}] [expr {$xs + 0.115}] [expr {$top + 0.39}]
+        }
+        incr index
+    }
+    track [expr {[lindex $vx_x 0] - 0.2}] 117.2 9.0
+    set strap_x [expr {($m3_fingers - 1) * 0.295 + 0.145}]
+    rect metal1 [expr {$m3_x - $strap_x}] [expr {$top + 0.16}] [expr {$m3_x + $strap_x}] [expr {$top + 0.39}]
     rect metal1 [expr {$m3_x - 0.15}] [expr {$top + 0.16}] [expr {$m3_x + 0.15}] [expr {[dict get $low vlo] + 0.16}]
     drop $m3_x [dict get $low vlo]
 
@@ -520,7 +544,7 @@ draw bias {
     via_m2m3 98.5 [expr {$rbottom + 2.0}]
 
     # quad gate and vbl replica resistors
-    set rx_length 12.95
+    set rx_length 5.92
     place xrx sky130_fd_pr__res_high_po_0p69 117.0 [expr {$rbottom + $rx_length / 2}] w 0.69 l $rx_length guard 0
     set y [dict get $low vss]
     rect metal1 116.87 [expr {$y - 0.16}] 117.13 [expr {$head_low + 0.1}]
@@ -538,7 +562,7 @@ draw bias {
     via_m2m3 120.5 97.0
 
     # bank lines, between the banks and out to the channels
-    foreach {net x} {pfeed 94.5 vbnd 98.5} {
+    foreach {net x} {pfeed 95.0 vbnd 98.5} {
         riser $x [dict get $bank_track $net] [dict get $pbank_track $net]
     }
     riser 63.5 [dict get $bank_track tail] [dict get $low tail]
@@ -547,9 +571,8 @@ draw bias {
     drop 100.3 [expr {$iref_bar + 0.2}]
     rect metal2 100.05 [expr {$iref_bar - 0.05}] 100.55 [expr {$iref_bar + 1.2}]
     riser 100.3 [expr {$iref_bar + 1.0}] [dict get $low iref]
-    track 95.4 97.345 105.4
-    riser 95.6 105.4 [dict get $low ped]
-    track [expr {$pbank_x + 7.385}] 104.8 103.8
+    track 95.8 [expr {$pbank_x + 0.845}] 105.4
+    riser 96.0 105.4 [dict get $low ped]
     riser 104.6 103.8 [dict get $low vlo]
     lift 30.5 0.35
     riser 30.5 0.35 [dict get $low vss]
@@ -560,7 +583,7 @@ draw bias {
             vss 0.5 $last vdd 0.5 $last tail 43.8 63.7 vrd 101.1 109.7 \
             ref [expr {$middle_x(divider) - 0.2}] 37.7 iref 100.1 $last \
             sense [expr {$middle_x(sense) - 0.2}] 36.7 vg 78.5 $last \
-            ped [expr {$second(divider) - 0.2}] 95.8 pedb 24.97 33.45 vlo 104.4 $last \
+            ped [expr {$second(divider) - 0.2}] 96.2 pedb 24.97 33.45 vlo 104.4 $last \
             en 32.3 $last enb 119.3 128.7 vbn 99.6 $last vrs 95.325 112.7] {
         track $x1 $x2 [dict get $low $net]
     }
@@ -615,14 +638,14 @@ draw bias {
 
     # power-down pull-ups, sources on the n-tap rail and gates down to the upper channel
     # Each entry is the device, its x, and the x and level where its drain joins its line (none: on the drain).
-    track 99.3 122.7 [dict get $pbank_track pfeed]
+    track 100.5 125.7 [dict get $pbank_track pfeed]
     set pullups {
         xmub 33.3 vbp 32.3 102.5
         xmua 35.5 ctrl 34.5 103.1
         xmuc 57.0 vcp none 105.5
-        xmuf 123.5 pfeed 122.5 103.0
-        xmul 125.5 vbl 124.9 79.6
-        xmpe 127.5 enb 128.5 105.5
+        xmuf 126.5 pfeed 125.5 103.0
+        xmul 128.2 vbl 127.5 79.6
+        xmpe 130.5 enb 128.5 105.5
     }
     foreach {name x drain line level} $pullups {
         lassign $switch_size($name) w l
