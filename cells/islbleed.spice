@@ -23,9 +23,4 @@ cw_vlo vlo vss 10f
 cw_vbp vbp vss 15f
 cw_vbl vbl vss 15f
 
-* estimated bottom plates of the bias block's sense capacitors, which the kit model leaves out
-* The coupling capacitors of the drawn blocks have theirs in the extraction.
-cb_outp outp vss 2f
-cb_outn outn vss 2f
-
 .ends islbleed_core
