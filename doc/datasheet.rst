@@ -6,16 +6,16 @@ transconductor current is mostly bled past the switching quad. You get at least 
 conversion gain into a 2 pF baseband filter input at the four sign-off corners, which span 1.62 to
 1.98 V and -40 to 85 C, and the mixer draws 5.86 mA at tt. The input compression point is -12 dBm or
 more at tt, ss_hot and ff_hot and falls short of it at the slow, cold corner, where it is out of reach of
-this topology (see Open items). The transconductor, bleed and quad are drawn in SKY130. A
-Verilog-A model of the mixer, with its parameters taken from block simulations at each corner, covers
+this topology (see Open items). An enable pin powers the mixer down between bursts. Every block is
+drawn in SKY130. A Verilog-A model of the mixer, with its parameters taken from block simulations at each corner, covers
 the records that are too long for transistor simulation.
 
 Every figure below says where it comes from:
 
-* **extracted**: ngspice with the SKY130 models, gm_stage, bleed and quad from their extracted layouts
-  (``make extract``: Magic, capacitance only, each set of parallel fingers folded into one instance),
-  the IF buffer and bias block as schematics. These are from ``signoff run signoff/islbleed.toml`` in
-  the clean-clone CI run that the README names.
+* **extracted**: ngspice with the SKY130 models, every block from its extracted layout (``make
+  extract``: Magic, capacitance only, each set of parallel fingers folded into one instance), with
+  estimated wire loads between the blocks. These are from ``signoff run signoff/islbleed.toml`` in the
+  clean-clone CI run that the README names.
 * **model**: the Verilog-A model ``model/islbleed.va`` with parameters that the model bench fitted from
   extracted block runs at the same corner, in the same CI run, or in ``make records`` where named.
 * **schematic**: a block testbench on the schematic, named where used.
@@ -31,6 +31,7 @@ rfp, rfn    input      RF, 2.40 to 2.48 GHz, from 50 ohm per side. AC-coupled in
 lop, lon    input      LO, 0.8 V peak-to-peak differential from 50 ohm per side. AC-coupled inside.
 ifp, ifn    output     IF, each into 2 pF, at 1.00 V common mode at tt (model bench, extracted).
 iref        input      50 uA at 27 C sourced into the pin, proportional to 1/R of res_high_po.
+en          input      Enable, 1.8 V CMOS, high for on. Pull it low to power the mixer down.
 ==========  =========  ===========================================================================
 
 Operation
@@ -54,6 +55,37 @@ its value at 1.6 V (model, ``make records`` at tt).
 
 .. image:: gain_vs_lo.png
 
+Power-down
+----------
+
+Pull en low to power the mixer down, for example between the receive bursts of a duty-cycled radio.
+An inverter in the bias block makes the complement of en, and switches take every bias line to the rail
+that turns its devices off: iref, vg, vlo and vbn to vss, and the PMOS mirror gates, vbp, vbl and the
+common-mode amplifier's output to vdd. A series switch opens the common-mode reference divider. RL then
+pulls the quad outputs to vdd, and the followers, whose sinks are off, take ifp and ifn up with them.
+Drive en from the radio's 1.8 V control logic. The inverter switches at 0.78 to 1.00 V over the corners
+(schematic runs of the power-down review).
+
+The reference current still flows into iref with en low. The pin is clamped near 20 mV and sinks the
+current to vss outside the supply, so turn the reference generator off with the mixer if its current
+counts against the radio's sleep budget.
+
+With the supply steady and the LO and RF at rest, the supply current over 1 us from 5 us after en falls
+(extracted, sleep testbench) is:
+
+@SLEEP_TABLE@
+
+At tt and ss_cold the IF loads are still charging through the followers at 5 us, so those figures
+overstate the leakage itself. At ff_hot the current is flat from 1 us on.
+
+When en rises (driven through 1 kohm with a 100 ps edge, supply steady), the bias lines charge as from a
+supply ramp, with vlo, the quad gate level, last. The quad current is within 1% of its final value
+@WAKE_SETTLE@ after en rises (extracted, wake testbench), and the gain with the measurement window
+opening 500 ns after en rises is @WAKE_GAIN@ dB at tt, ss_hot, ss_cold and ff_hot.
+
+The model follows en at half the supply: with en low its currents stop, its IF outputs follow the quad
+outputs to vdd and iref sits at the clamp's level. It does not model the wake-up time.
+
 Blocks
 ------
 
@@ -66,23 +98,31 @@ quad        nfet_01v8_lvt W 96 L 0.3 (four), Cl 3.6 pF, Rb 5 kohm, RL 2.0 kohm, 
             load current source MPL pfet_01v8 W 720 L 1 with 67 ohm of source         (MPL 0.38 mA)
             resistance
 if_buffer   native nfet_03v3_nvt W 480 L 0.6, sink nfet_01v8 W 400 L 1                0.25 mA a side
-bias        mirrors, M1 replica for vg, MPL replica for vbl, bleed replica for        about 0.37 mA
-            vbp, quad-gate replica for vlo, common-mode amplifier and reference
+bias        mirrors, M1 replica for vg, MPL replica for vbl, bleed replica for        0.43 mA
+            vbp, quad-gate replica for vlo, common-mode amplifier and reference,
+            power-down switches
 ==========  ========================================================================  ====================
 
 The currents are from the schematic's operating point at tt with the LO at rest. With the LO running the
-quad current is 0.74 mA a side (extracted, tt). The bias block takes about 0.37 mA (an estimate that sums its
-mirror currents at their nominal ratios, not a simulated figure), just above the 0.35 mA of its budget, because the vg line runs at about 100 uA for start-up
-speed.
+quad current is @IQ_TT@ mA a side (extracted, tt). The bias block takes 0.43 mA at tt (operating point of
+the block alone with its outputs held at the reference level, 427.7 uA on the schematic and 427.8 uA
+extracted, run outside the project), above the 0.35 mA of its budget, because the vg line runs at about
+100 uA and the quad gate level at 90 uA for their start-up speed.
 
-The drawn blocks are shown below in the kit's layer colours. The M1 pair is interdigitated with dummies,
-the bleed pair is drawn in two mirrored ABBA rows, the switches are one common-centroid row with both
-pairs cross-coupled, RL is interdigitated with dummy ends, and the load current sources are two
-common-centroid rows with dummies.
+Every block is drawn, and the blocks are shown below in the kit's layer colours. The M1 pair is
+interdigitated with dummies, the bleed pair is drawn in two mirrored ABBA rows, the switches are one
+common-centroid row with both pairs cross-coupled, RL is interdigitated with dummy ends, and the load
+current sources are two common-centroid rows with dummies. In the IF buffer the followers are one ABBA
+row and the sinks two rows, A B over B A, each with dummies. In the bias block every mirror on iref is
+placed in two halves about the reference diode, the PMOS bank about its single-finger device, the error
+amplifier's input pair and loads ABBA, and the sense resistors and the reference divider in
+interdigitated segments, each with dummies.
 
 .. image:: layout_gm_stage.png
 .. image:: layout_bleed.png
 .. image:: layout_quad.png
+.. image:: layout_if_buffer.png
+.. image:: layout_bias.png
 
 Performance
 -----------
@@ -168,7 +208,8 @@ pair, whose current is a square law in its overdrive with a knee at i_clip, and 
 the excess of the bleed over M1 while that pair is off, with a leak k_leak beside it. The quad commutates
 the pair currents by ``tanh(k_lo*v_lo/v_x)`` into two outputs. Each output has rl beside the load current source and
 one output pole. The quad current stops smoothly at the floor, and the load source saturates at the
-ceiling. Followers of gain a_buf drive ifp and ifn. Its pins are those of the transistor mixer. Build it
+ceiling. Followers of gain a_buf drive ifp and ifn. Its pins are those of the transistor mixer, en among
+them (Power-down). Build it
 and instantiate it as below:
 
 ::
@@ -178,7 +219,7 @@ and instantiate it as below:
     .control
     pre_osdi build/model/islbleed.osdi
     .endc
-    ndut rfp rfn lop lon ifp ifn iref vdd vss islbleed_card
+    ndut rfp rfn lop lon ifp ifn iref en vdd vss islbleed_card
     .model islbleed_card islbleed_model alpha=0.568 gm=0.0112 ...
 
 The model bench (``benches/model.py``) fits every parameter at one corner and leaves the card as
