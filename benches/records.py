@@ -45,6 +45,7 @@ def deck(card, vdd, tones, lo_peak, f_lo, stop, name):
     return f"""\
 islbleed model record {name}
 vdd vdd 0 {vdd}
+ven en 0 {vdd}
 iref 0 iref 50u
 {chr(10).join(rf_lines)}
 vlop losp 0 dc 0 sin(0 {lo_peak / 2:.6g} {f_lo:.8g})
