@@ -138,6 +138,15 @@ def lo_average(time, values, t_start, t_stop):
     return edges[1:], means
 
 
+def quad_settling(data, t_from, window_start, t_stop):
+    """Time after which the quad current, averaged over each LO period, stays within 1% of its window mean."""
+    positive, negative = side_traces(data)
+    current = 0.5 * (positive + negative)
+    edges, current_mean = lo_average(data["time"], current, t_from, t_stop)
+    final = measure.window_mean(data["time"], current, window_start, t_stop)
+    return measure.settling_time(edges, current_mean, tolerance=0.01, final=final)
+
+
 def report(figures):
     for name, value in figures:
         measure.print_figure(name, value)

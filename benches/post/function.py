@@ -11,11 +11,7 @@ def figures():
     stop = WINDOW_START + bench.IF_PERIOD
 
     # settle the quad current through the LO ripple
-    positive, negative = bench.side_traces(data)
-    current = 0.5 * (positive + negative)
-    edges, current_mean = bench.lo_average(time, current, 20e-9, stop)
-    final = measure.window_mean(time, current, WINDOW_START, stop)
-    settled = measure.settling_time(edges, current_mean, tolerance=0.01, final=final)
+    settled = bench.quad_settling(data, 20e-9, WINDOW_START, stop)
     if settled > WINDOW_START:
         raise measure.MeasurementError(
             f"I_q settles at {settled * 1e9:.1f} ns, after the window starts at {WINDOW_START * 1e9:.0f} ns")

@@ -14,11 +14,7 @@ def figures():
         raise measure.MeasurementError("en is not low before it rises")
 
     # settle the quad current through the LO ripple, from en rising
-    positive, negative = bench.side_traces(data)
-    current = 0.5 * (positive + negative)
-    edges, current_mean = bench.lo_average(time, current, EN_RISES, stop)
-    final = measure.window_mean(time, current, WINDOW_START, stop)
-    settled = measure.settling_time(edges, current_mean, tolerance=0.01, final=final)
+    settled = bench.quad_settling(data, EN_RISES, WINDOW_START, stop)
     if settled > WINDOW_START:
         raise measure.MeasurementError(
             f"I_q settles {(settled - EN_RISES) * 1e9:.1f} ns after en rises, after the window opens")
