@@ -655,6 +655,22 @@ process with high passives has 13.15 dB of gain and gives -12.65 dBm, because th
 crossings with low resistors, because iref follows 1/R of res_high_po, and supply_current binds at tt
 only.
 
+A rerun on d5b7010, with the power-down switches, the quad gate level at 90 uA and every block of the
+mixer extracted, gives the same block figures and moves the mixer's by 0.05 dB or less:
+
+=================  ========  ======  =======
+Crossing           Gain      Supply  P1dB
+                   dB        mA      dBm
+=================  ========  ======  =======
+x_ss_cold_low      13.51     6.44    -12.21
+x_ff_hot_lv        12.05     6.52    -11.75
+x_ff_hot_lv_high   13.13     5.05    -12.61
+x_ss_hot_hv_low    11.92     6.81
+x_ss_hot_lv_low    11.42     6.38    -11.32
+x_ff_cold_hv_high  15.59     5.50
+x_ff_cold_lv_high  15.07     5.06    -13.72
+=================  ========  ======  =======
+
 Model: source nodes that store the excess
 -----------------------------------------
 
