@@ -235,7 +235,8 @@ def main(card_path, out):
         return simulate_transistors(out, includes, vdd, level, f"iip3_transistors_{-level}")
 
     rows, transistor_intercepts = iip3_record(transistor_run, "transistor_", failures)
-    write(out / "iip3_transistors.csv", f"{netlist} with {header} at {vdd} V", rows)
+    where = Path(card_path).parent
+    write(out / "iip3_transistors.csv", f"{where / netlist.name} with {where / header.name} at {vdd} V", rows)
     compare_iip3(model_intercepts, transistor_intercepts)
 
     for failure in failures:

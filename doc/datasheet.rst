@@ -4,7 +4,7 @@ islbleed datasheet
 islbleed downconverts a 2.44 GHz RF signal to a low IF in a double-balanced Gilbert cell whose
 transconductor current is mostly bled past the switching quad. You get at least 12 dB of voltage
 conversion gain into a 2 pF baseband filter input at the four sign-off corners, which span 1.62 to
-1.98 V and -40 to 85 C, and the mixer draws 5.86 mA at tt. The input compression point is -12 dBm or
+1.98 V and -40 to 85 C, and the mixer draws 5.87 mA at tt. The input compression point is -12 dBm or
 more at tt, ss_hot and ff_hot and falls short of it at the slow, cold corner, where it is out of reach of
 this topology (see Open items). An enable pin powers the mixer down between bursts. Every block is
 drawn in SKY130. A Verilog-A model of the mixer, with its parameters taken from block simulations at each corner, covers
@@ -51,7 +51,7 @@ and VDD, and trims the bleed through its gate line vbp. The quad current is ther
 current source's current and RL's drop.
 
 The gain rises with the LO amplitude, and from 0.8 V peak-to-peak differential up it is within 0.6 dB of
-its value at 1.6 V (model, ``make records`` at tt).
+its value at 1.6 V (model, ``make records`` on d5b7010 at tt).
 
 .. image:: gain_vs_lo.png
 
@@ -73,15 +73,22 @@ counts against the radio's sleep budget.
 With the supply steady and the LO and RF at rest, the supply current over 1 us from 5 us after en falls
 (extracted, sleep testbench) is:
 
-@SLEEP_TABLE@
+==========  ===================  ======================  =======================
+Corner      Supply current (uA)  iref pin current (uA)   ifp and ifn at rest (V)
+==========  ===================  ======================  =======================
+tt          0.017                50.0                    1.80
+ss_hot      0.006                43.2                    1.62
+ss_cold     0.015                45.9                    1.57
+ff_hot      0.082                55.9                    1.98
+==========  ===================  ======================  =======================
 
 At tt and ss_cold the IF loads are still charging through the followers at 5 us, so those figures
 overstate the leakage itself. At ff_hot the current is flat from 1 us on.
 
 When en rises (driven through 1 kohm with a 100 ps edge, supply steady), the bias lines charge as from a
 supply ramp, with vlo, the quad gate level, last. The quad current is within 1% of its final value
-@WAKE_SETTLE@ after en rises (extracted, wake testbench), and the gain with the measurement window
-opening 500 ns after en rises is @WAKE_GAIN@ dB at tt, ss_hot, ss_cold and ff_hot.
+in 269, 353, 305 and 195 ns at tt, ss_hot, ss_cold and ff_hot after en rises (extracted, wake testbench), and the gain with the measurement window
+opening 500 ns after en rises is 13.64, 12.54, 14.46 and 12.56 dB at the same corners.
 
 The model follows en at half the supply: with en low its currents stop, its IF outputs follow the quad
 outputs to vdd and iref sits at the clamp's level. It does not model the wake-up time.
@@ -104,7 +111,7 @@ bias        mirrors, M1 replica for vg, MPL replica for vbl, bleed replica for  
 ==========  ========================================================================  ====================
 
 The currents are from the schematic's operating point at tt with the LO at rest. With the LO running the
-quad current is @IQ_TT@ mA a side (extracted, tt). The bias block takes 0.43 mA at tt (operating point of
+quad current is 0.74 mA a side (extracted, tt). The bias block takes 0.43 mA at tt (operating point of
 the block alone with its outputs held at the reference level, 427.7 uA on the schematic and 427.8 uA
 extracted, run outside the project), above the 0.35 mA of its budget, because the vg line runs at about
 100 uA and the quad gate level at 90 uA for their start-up speed.
@@ -134,31 +141,33 @@ at the RF pins, with RF at 2.445 GHz and a 5 MHz IF. The headroom rows are the l
 ====================================== ======== ======== ======== ======== ========
 Figure                                 tt       ss_hot   ss_cold  ff_hot   Limit
 ====================================== ======== ======== ======== ======== ========
-Conversion gain (dB)                   13.66    12.59    14.48    12.58    >= 12
-Gain from a supply ramp (dB)           13.61    12.42    14.41    12.56    >= 12
-IF -3 dB bandwidth (MHz)               93.3     76.1     83.2     107.7    >= 20
-Input P1dB (dBm)                       -11.45   -11.95   -13.19   -9.90    >= -12
+Conversion gain (dB)                   13.65    12.57    14.47    12.57    >= 12
+Gain from a supply ramp (dB)           13.63    12.54    14.45    12.56    >= 12
+Gain with en rising (dB)               13.64    12.54    14.46    12.56    >= 12
+IF -3 dB bandwidth (MHz)               89.0     72.7     79.5     102.6    >= 20
+Input P1dB (dBm)                       -11.43   -11.93   -13.16   -9.89    >= -12
 Divider ratio alpha                    0.567    0.580    0.581    0.551
-alpha Gm (mS)                          6.60     5.62     6.47     6.70
-Switching efficiency eta               0.694    0.626    0.704    0.687
-I_q, LO running (mA)                   0.738    0.597    0.621    0.888
-Mean quad source node (V)              0.360    0.357    0.351    0.363
+alpha Gm (mS)                          6.60     5.61     6.46     6.69
+Switching efficiency eta               0.694    0.626    0.703    0.687
+I_q, LO running (mA)                   0.737    0.597    0.621    0.886
+Mean quad source node (V)              0.359    0.356    0.351    0.361
 Clip ratio c at -12 dBm                0.96     1.00     1.12     0.80
-Lowest dp at -12 dBm (V)               0.273    0.275    0.262    0.281
-Least on-switch Vds at -12 dBm (V)     0.168    0.155    0.082    0.313
-Lowest quad output at -12 dBm (V)      0.512    0.494    0.408    0.662
+Lowest dp at -12 dBm (V)               0.272    0.274    0.261    0.280
+Least on-switch Vds at -12 dBm (V)     0.170    0.156    0.082    0.317
+Lowest quad output at -12 dBm (V)      0.515    0.495    0.408    0.666
 Least MPL Vsd at -12 dBm (V)           0.119    0.120    0.069    0.221
-Lowest follower output at -12 dBm (V)  0.518    0.521    0.343    0.718
-I_q settled within 1% (ns)             334      433      391      290
-Loop phase margin (deg)                65.2     68.8     66.4     64.1
-Loop crossover (MHz)                   10.5     7.3      9.7      11.5
+Lowest follower output at -12 dBm (V)  0.519    0.521    0.343    0.720
+I_q settled within 1% (ns)             264      346      307      193
+I_q settled from en rising (ns)        269      353      305      195
+Loop phase margin (deg)                61.8     65.7     63.1     60.7
+Loop crossover (MHz)                   9.5      6.8      8.9      10.5
 ====================================== ======== ======== ======== ======== ========
 
-The supply current is 5.86 mA at tt (extracted, supply testbench). At ff_hot's process, temperature
-and passives with a 1.62 V supply the gain is 12.06 dB (extracted, gain testbench, the project row
+The supply current is 5.87 mA at tt (extracted, supply testbench). At ff_hot's process, temperature
+and passives with a 1.62 V supply the gain is 12.05 dB (extracted, gain testbench, the project row
 conversion_gain_fast_low_supply).
 
-The slow, cold corner compresses early because its gain is 14.48 dB, 2.4 dB above the fast, hot
+The slow, cold corner compresses early because its gain is 14.47 dB, 2.4 dB above the fast, hot
 corner at 1.62 V. The gain spreads over the corners with RL's resistor corner and temperature and with the
 switching efficiency's temperature, and the fast, hot corner must still hold 12 dB at 1.62 V. At ss_cold
 the on switches keep only 82 mV at the trough of the swing and MPL 69 mV at the crest. The 1.62 V
@@ -175,11 +184,12 @@ ifp - ifn into the 2 pF loads, with the quad held switched (extracted).
 Mismatch
 --------
 
-Over 30 fixed-seed mismatch samples at tt (extracted), the IF offset with the LO running spans -18.6 to
-21.2 mV at 3 sigma, the mean quad current of the two sides spreads by 0.99% (sigma over mean), and the
-split between the sides by 0.55% of I_q (sigma). The common-mode loop holds the mean, and the degenerated
-bleed and M1 pairs hold the split. The gain of 30 samples at ss_hot is 12.44 dB or more. Over 300 samples
-the offset's sigma is 6.7 mV (design notes, folded extraction).
+Over 30 fixed-seed mismatch samples at tt (extracted), the IF offset with the LO running spans -23.2 to
+21.1 mV at 3 sigma, the mean quad current of the two sides spreads by 0.88% (sigma over mean), and the
+split between the sides by 0.75% of I_q (sigma). The common-mode loop holds the mean, and the degenerated
+bleed and M1 pairs hold the split. The gain of 30 samples at ss_hot is 12.47 dB or more. Over 300 samples
+of the core before the bias block was drawn, the offset's sigma was 6.7 mV (design notes, folded
+extraction).
 
 Noise
 -----
@@ -189,7 +199,7 @@ ngspice has no periodic noise analysis and its devices are silent in a transient
 bleed terms are taken at 2.44 GHz and referred through the held path's own gain with both sidebands
 counted. The quad, load, MPL, buffer and bias terms are taken at 100 kHz and referred through the
 conversion gain that the noise testbench measures itself. The source's own noise is excluded. The total
-is 7.17 nV/rtHz at tt (extracted), against at most 10.
+is 7.18 nV/rtHz at tt (extracted), against at most 10.
 
 .. image:: noise.png
 
@@ -244,26 +254,26 @@ These are the parameters at each corner (model bench, extracted block runs, CI r
 Parameter                              tt        ss_hot    ss_cold   ff_hot
 =====================================  ========  ========  ========  ========
 alpha, divider ratio                   0.569     0.581     0.582     0.552
-gm, delivered at the drain ports (mS)  11.23     9.02      10.73     11.79
-g3, third-order term (mA/V^3)          -22.8     -18.4     -23.2     -24.8
+gm, delivered at the drain ports (mS)  11.21     9.01      10.71     11.78
+g3, third-order term (mA/V^3)          -22.7     -18.3     -22.9     -24.8
 c_rf, RF pin capacitance (fF)          287       312       311       265
-g_rf, RF pin conductance (uS)          195       204       182       203
-iq, quad current a side (mA)           0.736     0.596     0.620     0.887
-i_clip, switch pair knee (uA)          36.8      29.8      31.0      44.3
-tau, source-node pole at iq (ps)       22.0      26.4      24.2      13.8
-k_leak, source-node leak               0.059     0.082     0.066     0.050
-c_lo, LO pin capacitance (fF)          369       369       365       373
+g_rf, RF pin conductance (uS)          195       204       181       203
+iq, quad current a side (mA)           0.734     0.595     0.618     0.884
+i_clip, switch pair knee (uA)          36.7      29.8      30.9      44.2
+tau, source-node pole at iq (ps)       22.1      26.4      24.3      13.8
+k_leak, source-node leak               0.048     0.073     0.061     0.040
+c_lo, LO pin capacitance (fF)          369       368       365       373
 g_lo, LO pin conductance (uS)          46        43        22        70
 k_lo, LO at the gates over the pins    0.913     0.922     0.923     0.901
-v_x, commutation width (mV)            143.1     153.7     120.5     166.9
-rl, load resistance (ohm)              1701      1947      1888      1477
-i_load, load current source (mA)       0.325     0.277     0.290     0.360
-c_out, output capacitance (fF)         1003      1076      1014      1001
-v_floor, floor level (V)               0.066     0.063     0.042     0.087
-w_floor, floor width (V)               0.181     0.196     0.170     0.195
+v_x, commutation width (mV)            142.9     153.5     120.3     166.8
+rl, load resistance (ohm)              1702      1949      1889      1478
+i_load, load current source (mA)       0.325     0.277     0.290     0.359
+c_out, output capacitance (fF)         1051      1125      1060      1050
+v_floor, floor level (V)               0.065     0.063     0.042     0.086
+w_floor, floor width (V)               0.180     0.195     0.169     0.195
 w_ceil, ceiling width (V)              0.088     0.092     0.075     0.100
 a_buf, follower gain                   0.840     0.826     0.843     0.836
-v_shift, follower level shift (V)      -0.073    -0.102    0.013     -0.149
+v_shift, follower level shift (V)      -0.073    -0.101    0.013     -0.149
 =====================================  ========  ========  ========  ========
 
 The model is held to the extracted transistors on two figures, in the same CI run:
@@ -271,13 +281,13 @@ The model is held to the extracted transistors on two figures, in the same CI ru
 ====================================== ======== ======== ======== ======== ========
 Figure                                 tt       ss_hot   ss_cold  ff_hot   Limit
 ====================================== ======== ======== ======== ======== ========
-Conversion gain, model (dB)            14.12    13.13    15.02    12.99
-Model less transistors, gain (dB)      +0.46    +0.54    +0.53    +0.41    +-1
-Input P1dB, model (dBm)                -11.25   -11.89   -13.00   -9.49
-Model less transistors, P1dB (dB)      +0.20    +0.06    +0.20    +0.41    +-1
+Conversion gain, model (dB)            14.11    13.12    15.01    12.98
+Model less transistors, gain (dB)      +0.47    +0.54    +0.54    +0.41    +-1
+Input P1dB, model (dBm)                -11.25   -11.88   -12.99   -9.48
+Model less transistors, P1dB (dB)      +0.18    +0.05    +0.16    +0.41    +-1
 ====================================== ======== ======== ======== ======== ========
 
-The model's P1dB lies 0.06 to 0.41 dB above the transistors' at the four corners, and its gain 0.41 to
+The model's P1dB lies 0.05 to 0.41 dB above the transistors' at the four corners, and its gain 0.41 to
 0.54 dB above theirs.
 
 Records
@@ -285,22 +295,22 @@ Records
 
 ``make records`` fits the model at tt with the model bench and runs ``benches/records.py`` on its card,
 and runs the two-tone IIP3 on the transistors as well. The results are in ``doc/records/`` and below
-(tt, 1.8 V). Every record ran without failure.
+(tt, 1.8 V, ``make records`` on d5b7010, every block extracted). Every record ran without failure.
 
 =================================================  ===================================================
 Record                                             Result
 =================================================  ===================================================
-Gain against LO, 0.4 to 1.6 V peak-to-peak         11.99, 13.50, 14.12, 14.41, 14.56, 14.64, 14.69 dB
+Gain against LO, 0.4 to 1.6 V peak-to-peak         11.98, 13.49, 14.11, 14.40, 14.55, 14.63, 14.68 dB
 differential at the source (RF -40 dBm), model     at 0.4, 0.6, 0.8, 1.0, 1.2, 1.4, 1.6 V
-Input P1dB against RF frequency, LO 5 MHz below,   -11.28, -11.27, -11.27, -11.26, -11.25 dBm
+Input P1dB against RF frequency, LO 5 MHz below,   -11.28, -11.27, -11.26, -11.26, -11.25 dBm
 model                                              at 2.40, 2.42, 2.44, 2.46, 2.48 GHz
-IIP3, two tones at 2.445 and 2.446 GHz, LO         -1.34, -1.20, -1.21 dBm extrapolated from tones of
-2.44 GHz, IF 5 and 6 MHz, extracted (folded)       -35, -30 and -25 dBm each
+IIP3, two tones at 2.445 and 2.446 GHz, LO         -1.39, -1.20, -1.20 dBm extrapolated from tones of
+2.44 GHz, IF 5 and 6 MHz, extracted                -35, -30 and -25 dBm each
 =================================================  ===================================================
 
 The model has no element that varies across the band other than its pin admittances and its pole, so its
 P1dB is flat over frequency. It was checked against the transistors at 2.445 GHz only. The IIP3 above is
-the transistors'. The model gives +1.20, +1.15 and +0.95 dBm on the same tones, 2.2 to 2.5 dB higher,
+the transistors'. The model gives +1.22, +1.17 and +0.97 dBm on the same tones, 2.2 to 2.6 dB higher,
 because its third-order term is fitted on the transconductor alone while the quad and the source nodes
 add third-order products in the transistors. The model's IIP3 record (``doc/records/iip3.csv``) is
 therefore not the mixer's figure. The IIP3 lies about 10 dB above the P1dB because the compression is set
@@ -309,15 +319,15 @@ by the output headroom rather than by a smooth third-order term.
 Open items
 ----------
 
-The input compression point is out of reach at ss_cold: -13.19 dBm there (extracted) against -12 dBm.
-The 1.62 V stack holds about 13.2 dB of gain at ss_cold, which has 14.48 dB because the gain spreads
+The input compression point is out of reach at ss_cold: -13.16 dBm there (extracted) against -12 dBm.
+The 1.62 V stack holds about 13.2 dB of gain at ss_cold, which has 14.47 dB because the gain spreads
 2.4 dB over the 1.62 V cases, and the one lever found (M1 at about 0.7 of its current at -40 C) would
 take the bleed to about 57%, away from the share that the design centres on. The locked limits mark the
 row out of reach, and it stays printed as unmet with its best figure. Outside the locked corners
-(``make crossings``, extracted, folded), the gain misses 12 dB at the slow process and 85 C with low
-resistors and capacitors (11.42 dB at 1.62 V and 11.93 dB at 1.98 V), and with a 1.62 V supply P1dB is
--12.23 dBm at the slow process, -40 C and low passives, -12.65 dBm at the fast process, 85 C and high
-passives, and -13.75 dBm at the fast process, -40 C and high passives. All stand in
-``signoff/pending``. P1dB at ss_hot and the gain at ff_hot with 1.62 V hold their limits by 0.05 and
-0.06 dB. The bias block takes about 0.02 mA more than its budget, and the supply current at tt is
-5.86 mA against 6.
+(``make crossings`` on d5b7010, extracted), the gain misses 12 dB at the slow process and 85 C with low
+resistors and capacitors (11.42 dB at 1.62 V and 11.92 dB at 1.98 V), and with a 1.62 V supply P1dB is
+-12.21 dBm at the slow process, -40 C and low passives, -12.61 dBm at the fast process, 85 C and high
+passives, and -13.72 dBm at the fast process, -40 C and high passives. All stand in
+``signoff/pending``. P1dB at ss_hot and the gain at ff_hot with 1.62 V hold their limits by 0.07 and
+0.05 dB. The bias block takes about 0.08 mA more than its budget, because its vg and vlo lines run fast
+enough for start-up and wake-up, and the supply current at tt is 5.87 mA against 6.

@@ -812,3 +812,27 @@ At ss_hot the slow vlo had also cost the rows that open their window 500 ns afte
 one-corner runs on the schematic bias block, I_q settled 347 ns after en rose instead of 438 ns, the
 wake gain rose from 12.41 to 12.55 dB and the function gain from 12.41 to 12.55 dB, because vlo and with
 it the mean source node (0.339 against 0.353 V) had not reached their levels when the window opened.
+
+The IF buffer and bias block extracted
+--------------------------------------
+
+With the IF buffer and bias block simulated from their extracted layouts, and the buffer's output and
+the sense capacitors' bottom-plate estimates removed, the clean-clone CI run of c4af07a moves the
+figures of the run of 3124319 as follows. No gain or compression figure moves by more than 0.05 dB
+except the function gain at ss_hot (+0.13 dB, from the faster quad gate level in the note above).
+
+* The IF bandwidth falls by 4 to 5% (93.3 to 89.0 MHz at tt, 76.1 to 72.7 MHz at ss_hot). The buffer's
+  extracted input carries about 20 fF to vdd and 20 fF to the opposite output on each side.
+* The loop's phase margin falls by 3 to 4 deg (65.2 to 61.8 deg at tt, 64.1 to 60.7 deg at ff_hot), and
+  its crossover by about 1 MHz, from the extracted wiring at the amplifier's output and sense nodes.
+* vg sits 1.4 mV lower on the extracted bias block (bias block alone at tt, outputs held), which takes
+  about 36 uA off M1's current and leaves the supply current at 5.87 mA at tt, against 5.90 mA with the
+  bias block as a schematic.
+* The mismatch samples draw from more devices (the power-down switches and the drawn fingers), so the
+  offset's 3 sigma span moves from -18.6 to 21.2 mV to -23.2 to 21.1 mV and the split from 0.55% to 0.75%.
+  These are other samples of the same law, not a change of the circuit's matching.
+
+Each gain run at tt costs about 14.8 s of ngspice analysis against 8.7 s before the power-down mode. The
+twelve small power-down devices alone take it from 8.9 to 13.6 s, because each kit MOSFET adds about five
+equations and its own BSIM4 evaluation at every iteration, and the extracted bias block adds about 1.2 s.
+CI's wall time rose from 343 to 715 s, within its 30-minute aim.
