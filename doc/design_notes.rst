@@ -828,9 +828,10 @@ except the function gain at ss_hot (+0.13 dB, from the faster quad gate level in
 * vg sits 1.4 mV lower on the extracted bias block (bias block alone at tt, outputs held), which takes
   about 36 uA off M1's current and leaves the supply current at 5.87 mA at tt, against 5.90 mA with the
   bias block as a schematic.
-* The mismatch samples draw from more devices (the power-down switches and the drawn fingers), so the
-  offset's 3 sigma span moves from -18.6 to 21.2 mV to -23.2 to 21.1 mV and the split from 0.55% to 0.75%.
-  These are other samples of the same law, not a change of the circuit's matching.
+* The offset's 3 sigma span moves from -18.6 to 21.2 mV to -23.2 to 21.1 mV and the split from 0.55% to
+  0.75%. The 30 samples now draw from more devices (the power-down switches and the bias block's folded
+  instances, each of which draws one threshold for all its fingers), so they are other samples, and no
+  run here separates the new draws from a change of the matching itself.
 
 Each gain run at tt costs about 14.8 s of ngspice analysis against 8.7 s before the power-down mode. The
 twelve small power-down devices alone take it from 8.9 to 13.6 s, because each kit MOSFET adds about five
