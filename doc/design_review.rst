@@ -554,8 +554,10 @@ sleep and wake rows run at every corner in the clean-clone CI run that the READM
        slews at wake-up, against the plan's statement.
      - Costs coverage, 62 ns of margin at ss_hot
      - The wake bench fails its run when I_q settles after the window opens, as the function bench
-       does. The slew is written down in the design notes.
-     - The wake bench at every corner
+       does. The slew is written down in the design notes. The quad gate level now runs at 90 uA, and the
+       bias block's own row holds its lines within 1% by 400 ns.
+     - The wake bench at every corner (I_q within 1% 195 to 353 ns after en rises in the CI run of
+       c4af07a) and the bias block's row bias_wake
    * - E2
      - The model's followers gave a_buf V(outp) - v_shift whatever en was, so with en low ifp sat at
        1.19 V at tt against the transistors' 1.80 V.

@@ -7,7 +7,8 @@ thirds of its current, so the LO switching quad carries only the rest and switch
 Each quad output has a res_high_po load with a PMOS current source (MPL) beside it, so the load can be
 large without a large drop. An output common-mode loop sets the bleed, which holds the quad current and
 the output level. A native NMOS source follower drives the 2 pF baseband filter input. Every current is
-mirrored from one reference that tracks the poly resistors.
+mirrored from one reference that tracks the poly resistors. An enable pin, en, powers the mixer down
+between bursts, and every block is drawn.
 
 A Verilog-A model of the mixer (`model/islbleed.va`, compiled by OpenVAF) takes its parameters from block
 simulations of the extracted core at each corner and is held to the transistors on conversion gain and
@@ -16,7 +17,7 @@ input compression. It runs the records that are too long for CI.
 Only `SIGNOFF PASS`, the last line of a `signoff run`, means signed off. This revision is not signed
 off: the models configuration ends in `SIGNOFF OPEN`, with input_p1db at ss_cold open in
 `signoff/pending`, where the locked limits mark it out of reach, and under the release bars it ends in
-`SIGNOFF FAIL` (Release run, below). The three drawn blocks' own configurations end in `SIGNOFF PASS`.
+`SIGNOFF FAIL` (Release run, below). The five blocks' own configurations end in `SIGNOFF PASS`.
 
 ```
  rfp,rfn ──Cc──┬─ gm_stage ─ dp,dn ─┬─ quad ─ outp,outn ─┬─ if_buffer ─ ifp,ifn ── 2 pF each
@@ -24,57 +25,59 @@ off: the models configuration ends in `SIGNOFF OPEN`, with input_p1db at ss_cold
                vg                 bleed ◄── vbp ── CM amplifier ◄── sense (outp+outn)/2
                                     ▲ Rb ─ vlop,vlon ── vlo      vs reference halfway to VDD
                                       Cl ─ lop,lon (50 Ω each)
- iref ─ bias ─ vg, vbp, vbl, vlo, vbn
+ iref, en ─ bias ─ vg, vbp, vbl, vlo, vbn
 ```
 
 ## Results
 
 Every figure below is from `signoff run signoff/islbleed.toml` in the clean-clone CI run of commit
-3124319 (`.ci/run`, wall time in the table under Setting up). The circuit is revision 3. Since revision
-3's own CI run, the drawn core is simulated on the project's folded extraction and the model's source
-nodes store the excess of the bleed over M1. Later commits change only documents and the records. gm_stage,
-bleed and quad are simulated from the project's folded extraction of their layouts (`make extract`,
-capacitance only) and the IF buffer and bias block from their schematics. signoff's own table labels such
-mixed runs "on the schematic". Gain and compression are taken with RF at 2.445 GHz and a 2.44 GHz LO,
-giving a 5 MHz IF, and are referred to the differential voltage at the RF pins.
+c4af07a (`.ci/run`, wall time in the table under Setting up). The circuit is revision 3 with the
+power-down mode and the quad gate level at 90 uA. Every block is simulated from the project's folded
+extraction of its layout (`make extract`, capacitance only), with estimated wire loads between the
+blocks. Gain and compression are taken with RF at 2.445 GHz and a 2.44 GHz LO, giving a 5 MHz IF, and
+are referred to the differential voltage at the RF pins.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| function_typical, gain from a supply ramp (dB) | ≥ 12 | 13.61 |  |  |  | met |
-| function, gain from a supply ramp (dB) | ≥ 12 | 13.61 | 12.42 | 14.41 | 12.56 | met |
-| conversion_gain (dB) | ≥ 12 | 13.66 | 12.59 | 14.48 | 12.58 | met |
-| if_bandwidth (MHz) | ≥ 20 | 93.3 | 76.1 | 83.2 | 107.7 | met |
-| input_p1db (dBm) | ≥ −12 | -11.45 | -11.95 | -13.19 | -9.90 | met at tt, ss_hot and ff_hot; out of reach at ss_cold, pending |
-| input_noise, estimate (nV/√Hz) | ≤ 10 | 7.17 |  |  |  | met |
-| input_noise_stretch, estimate (nV/√Hz) | ≤ 6 | 7.17 |  |  |  | missed (stretch) |
-| supply_current (mA) | ≤ 6 | 5.86 |  |  |  | met |
-| loop_stability, phase margin (deg) | ≥ 45 | 65.2 | 68.8 | 66.4 | 64.1 | met |
-| if_offset, 3σ span of 30 samples at tt (mV) | ±30 | -18.64 to 21.15 |  |  |  | met |
-| model_gain, model less transistors (dB) | ±1 | +0.46 | +0.54 | +0.53 | +0.41 | met |
-| quad_current_mismatch, σ/mean of I_q over 30 samples | ≤ 0.02 | 0.0099 |  |  |  | met |
-| quad_current_split, σ of (I_qp − I_qn)/I_q over 30 samples | ≤ 0.02 | 0.0055 |  |  |  | met |
-| conversion_gain_mismatch, worst of 30 samples (dB) | ≥ 12 |  | 12.44 |  |  | met |
-| conversion_gain_fast_low_supply, ff_hot at 1.62 V (dB) | ≥ 12 |  |  |  | 12.06 | met |
-| input_p1db_met_corners (dBm) | ≥ −12 | -11.45 | -11.95 |  | -9.90 | met |
-| model_p1db, model less transistors (dB) | ±1 | +0.20 | +0.06 | +0.20 | +0.41 | met |
+| function_typical, gain from a supply ramp (dB) | ≥ 12 | 13.63 |  |  |  | met |
+| function, gain from a supply ramp (dB) | ≥ 12 | 13.63 | 12.54 | 14.45 | 12.56 | met |
+| conversion_gain (dB) | ≥ 12 | 13.65 | 12.57 | 14.47 | 12.57 | met |
+| if_bandwidth (MHz) | ≥ 20 | 89.0 | 72.7 | 79.5 | 102.6 | met |
+| input_p1db (dBm) | ≥ −12 | -11.43 | -11.93 | -13.16 | -9.89 | met at tt, ss_hot and ff_hot; out of reach at ss_cold, pending |
+| input_noise, estimate (nV/√Hz) | ≤ 10 | 7.18 |  |  |  | met |
+| input_noise_stretch, estimate (nV/√Hz) | ≤ 6 | 7.18 |  |  |  | missed (stretch) |
+| supply_current (mA) | ≤ 6 | 5.87 |  |  |  | met |
+| loop_stability, phase margin (deg) | ≥ 45 | 61.8 | 65.7 | 63.1 | 60.7 | met |
+| if_offset, 3σ span of 30 samples at tt (mV) | ±30 | -23.21 to 21.07 |  |  |  | met |
+| model_gain, model less transistors (dB) | ±1 | +0.47 | +0.54 | +0.54 | +0.41 | met |
+| quad_current_mismatch, σ/mean of I_q over 30 samples | ≤ 0.02 | 0.0088 |  |  |  | met |
+| quad_current_split, σ of (I_qp − I_qn)/I_q over 30 samples | ≤ 0.02 | 0.0075 |  |  |  | met |
+| conversion_gain_mismatch, worst of 30 samples (dB) | ≥ 12 |  | 12.47 |  |  | met |
+| conversion_gain_fast_low_supply, ff_hot at 1.62 V (dB) | ≥ 12 |  |  |  | 12.05 | met |
+| input_p1db_met_corners (dBm) | ≥ −12 | -11.43 | -11.93 |  | -9.89 | met |
+| model_p1db, model less transistors (dB) | ±1 | +0.18 | +0.05 | +0.16 | +0.41 | met |
+| sleep_current_typical, supply with en low (µA) | ≤ 1 | 0.017 |  |  |  | met |
+| sleep_current, supply with en low (µA) | ≤ 10 | 0.017 | 0.006 | 0.015 | 0.082 | met |
+| wake_gain, gain with the window 500 ns after en rises (dB) | ≥ 12 | 13.64 | 12.54 | 14.46 | 12.56 | met |
 
 The corners are tt (1.8 V, 27 °C), ss_hot (1.62 V, 85 °C, res and cap high), ss_cold (1.62 V, −40 °C,
 res and cap high) and ff_hot (1.98 V, 85 °C, res and cap low). The noise figure is an estimate from
 .noise with the quad held switched, because ngspice has no periodic noise analysis. The model rows
 compare the Verilog-A model, with parameters from the model bench's block runs at the same corner, with
-the extracted transistors. The last six rows are the project's own: the spread of the mean quad current
+the extracted transistors. The last nine rows are the project's own: the spread of the mean quad current
 and of the split between the sides over mismatch, the gain of 30 mismatch samples at ss_hot, the gain at
 ff_hot's process, temperature and passives with a 1.62 V supply, input_p1db at the three corners where
-it is met, and the model's P1dB against the transistors', which must hold before the model's linearity
-records are published.
+it is met, the model's P1dB against the transistors', which must hold before the model's linearity
+records are published, and the power-down mode's sleep current (the mean over 1 µs from 5 µs after en
+falls, with the LO and RF at rest) and wake-up gain (en driven through 1 kΩ with a 100 ps edge). The
+quad current settles within 1% 195 to 353 ns after en rises.
 
-The circuit figures equal those of revision 3's own CI run to the printed digit. The offset's samples
-differ, because each folded instance draws one threshold for all its fingers (design notes, folded
-extraction). Two margins stay thin: P1dB at ss_hot is 0.05 dB above -12 dBm and the fast low-supply gain
-0.06 dB above 12 dB. A quad gate pedestal in n+ diffusion widened both to 0.2 dB and lifted P1dB at
-ss_cold to -12.69 dBm (CI run of dca1e63), and was withdrawn after its design review, because it made the
-gate level follow the n+ to poly sheet ratio, which no corner holds (design notes). The model's P1dB, the
-third thin margin, now lies within 0.1 dB of the transistors' at ss_hot.
+Against revision 3's run of 3124319, the function gain at ss_hot rose by 0.13 dB, because the quad gate
+level now settles before the window opens, and no other gain or compression figure moved by more than
+0.05 dB. The IF bandwidth fell by 4 to 5% and the loop's phase margin by 3 to 4 deg with the IF buffer
+and bias block extracted, and the offset's samples now draw from more devices (design notes, the IF
+buffer and bias block extracted). Two margins stay thin: P1dB at ss_hot is 0.07 dB above -12 dBm and the
+fast low-supply gain 0.05 dB above 12 dB (design notes, thin margins at the hot corners).
 
 ## Still pending
 
@@ -82,36 +85,44 @@ third thin margin, now lies within 0.1 dB of the transistors' at ss_hot.
 corners, and CI prints it:
 
 - **input_p1db at ss_cold, out of reach.** The locked limits mark the row out of reach, so it stays
-  pending and printed with its best figure, -13.19 dBm at ss_cold (extracted, the CI run above). The
-  gain at ss_cold is 14.48 dB, 2.4 dB above ff_hot at 1.62 V, and the 1.62 V stack (M1's floor, the
+  pending and printed with its best figure, -13.16 dBm at ss_cold (extracted, the CI run above). The
+  gain at ss_cold is 14.47 dB, 2.4 dB above ff_hot at 1.62 V, and the 1.62 V stack (M1's floor, the
   switches' margin, two output swings and the load source's saturation) holds about 13.2 dB there. The
   one lever found, M1 at about 0.7 of its current at −40 °C, takes the bleed to about 57%, away from the
   bleed of about 70% that the design centres on. The design notes give the attempts and the bound, and
   `doc/out_of_reach/` holds a record of each.
 - **crossing_slow_hot_low_passives.** At the slow process and 85 °C with low resistors and capacitors,
-  a crossing that the locked corners do not reach, the gain is 11.42 dB at 1.62 V and 11.93 dB at
-  1.98 V (`make crossings`, folded extraction, run outside CI). It waits for a smaller gain spread.
+  a crossing that the locked corners do not reach, the gain is 11.42 dB at 1.62 V and 11.92 dB at
+  1.98 V (`make crossings` on d5b7010, every block extracted, run outside CI). It waits for a smaller
+  gain spread.
 - **crossing_slow_cold_low_passives_p1db, crossing_fast_hot_high_passives_p1db,
   crossing_fast_cold_high_passives_p1db.** Compression at 1.62 V misses -12 dBm at three crossings
-  (`make crossings`): -12.23 dBm at ss, −40 °C and low passives, -12.65 dBm at ff, 85 °C and high
-  passives, and -13.75 dBm at ff, −40 °C and high passives. Each has more gain than its temperature's
-  stack can carry, as at ss_cold, and is listed, not mended.
+  (`make crossings` on d5b7010): -12.21 dBm at ss, −40 °C and low passives, -12.61 dBm at ff, 85 °C and
+  high passives, and -13.72 dBm at ff, −40 °C and high passives. Each has more gain than its
+  temperature's stack can carry, as at ss_cold, and is listed, not mended.
 
-Each drawn block also passes its own configuration (`signoff/gm_stage.toml`, `signoff/bleed.toml`,
-`signoff/quad.toml`) with zero DRC errors in KLayout's and Magic's rules, an LVS match, and one row on
-the block alone, simulated on signoff's own extraction at tt, ss_hot and ff_hot (the CI run above):
+Each block also passes its own configuration (`signoff/gm_stage.toml`, `signoff/bleed.toml`,
+`signoff/quad.toml`, `signoff/if_buffer.toml`, `signoff/bias.toml`) with zero DRC errors in KLayout's and
+Magic's rules, an LVS match, and one row on the block alone, simulated on signoff's own extraction at
+tt, ss_hot and ff_hot (the CI run above):
 
 | Block | Row | Limit | Range | Area |
 |---|---|---|---|---|
 | gm_stage | gm_stage_divider, RF at the M1 gates over RF at the pins | 0.55 to 0.60 | 0.573 to 0.595 | 2712 µm² |
 | bleed | bleed_drain_capacitance at one drain (fF) | ≤ 40 | 37.0 to 38.6 | 807 µm² |
 | quad | quad_load_pole with the quad held switched (MHz) | ≥ 80 | 91.1 to 127.2 | 14095 µm² |
+| if_buffer | if_buffer_bandwidth, follower into 2 pF from the quad's drive (MHz) | ≥ 200 | 361.7 to 426.1 | 3114 µm² |
+| bias | bias_wake, last of vg, vbl, vlo and vbn within 1% after en rises (ns) | ≤ 400 | 274.5 to 355.9 | 14407 µm² |
 
 The quad's configuration also plants a layout slip, one switch's drains strapped to the wrong output
-(`tests/faults/quad_drain_swap.patch`), which its LVS catches. The models configuration plants a
-reference diode drawn at a tenth of its width, which the supply testbench catches, and a top-level slip
-that wires the core's negative LO input to the positive LO pin (`tests/faults/lo_phase_swap.patch`). The
-model's block runs simulate the core and cannot see that slip, so model_gain catches it.
+(`tests/faults/quad_drain_swap.patch`), which its LVS catches. The models configuration plants three
+faults. A reference diode drawn at a tenth of its width, in the schematic and the layout alike
+(`tests/faults/reference_diode_width.patch`), is caught by the supply testbench. The reference clamp of
+the power-down switches left out of both (`tests/faults/iref_clamp_missing.patch`) keeps every mirror on
+iref running with en low, 193 to 261 µA over the corners, and the sleep row catches it. Both rebuild the bias block's
+extraction before the row runs. A top-level slip that wires the core's negative LO input to the positive
+LO pin (`tests/faults/lo_phase_swap.patch`) is caught by model_gain, because the model's block runs
+simulate the core and cannot see it.
 
 ## Release run
 
@@ -141,12 +152,16 @@ lock check was not applicable. `signoff lock` in the work tree, which has them, 
 |---|---|---|
 | ![gm_stage](doc/layout_gm_stage.png) | ![bleed](doc/layout_bleed.png) | ![quad](doc/layout_quad.png) |
 
+| if_buffer | bias |
+|---|---|
+| ![if_buffer](doc/layout_if_buffer.png) | ![bias](doc/layout_bias.png) |
+
 ## Setting up
 
 You need the machine's `signoff` sign-off tool, ngspice, Magic, OpenVAF and the SKY130 PDK under
 `$PDK_ROOT`, and Python 3 with `venv`. The Makefile makes a virtual environment with numpy, scipy, matplotlib and pytest.
 
-Run the main job, the whole mixer from a supply ramp at the typical corner (it builds the venv, the layouts and their extraction first, about 90 s on a fresh clone):
+Run the main job, the whole mixer from a supply ramp at the typical corner (it builds the venv, the layouts and their extraction first, 122 s on a fresh clone of c4af07a):
 
     make demo
 
@@ -154,15 +169,15 @@ Pass the tests, the whole sign-off run and the pending list, as CI does:
 
     make check
 
-`make layout` builds the GDS of the drawn blocks (gm_stage, bleed and quad) from their Magic scripts in
-`layout/`, into `build/gds/`. `make extract` extracts each of them with Magic (capacitance only) and folds
+`make layout` builds the GDS of the five blocks from their Magic scripts in `layout/`, which share the
+drawing procedures of `layout/draw.tcl`, into `build/gds/`. `make extract` extracts each of them with Magic (capacitance only) and folds
 each set of parallel fingers into one instance with one finger's width and m and mult set to the finger
 count, into `build/extract/`; the models configuration simulates these netlists. `make model` compiles the
 Verilog-A model with OpenVAF into `build/model/`. `make records` fits the model at tt with the model bench,
 then runs gain against LO amplitude, P1dB against RF frequency and IIP3 on it, runs the same two-tone IIP3
 on the transistors, and copies the results to `doc/records/`. `make crossings` runs the block, gain and
 supply testbenches at seven crossings of process, supply, temperature and passives outside the locked
-corners, and compression at two of them, into `build/crossings/`. `make release` runs every configuration
+corners, and compression at each of the five with a 1.62 V supply, into `build/crossings/`. `make release` runs every configuration
 under the release bars. The datasheet gives the records. While you design, `make blocks` runs the
 one-corner testbenches of the IF buffer, gm_stage and quad at tt, and `signoff sim signoff/islbleed.toml
 BENCH --corner tt` runs one sign-off testbench at one corner. `python doc/plots.py` and `$PYTHON_EXE
@@ -173,7 +188,9 @@ finished run and the committed records.
 builds and extracts the layouts, and runs `signoff run` whole on every configuration in `signoff/`. The CI
 wall times on an 8-core machine are recorded below. The kit's own extraction holds each finger as its own
 device, about 290 transistors in the drawn core, which made each transient about twelve times as costly as
-the folded extraction that the models configuration now simulates.
+the folded extraction that the models configuration now simulates. The power-down switches add twelve
+small devices, each with its own equations and evaluation at every iteration, which makes each mixer
+transient about half again as costly (design notes, the IF buffer and bias block extracted).
 
 | Run | Wall time |
 |---|---|
@@ -186,8 +203,9 @@ the folded extraction that the models configuration now simulates.
 | revision 3 with the load sources at 52 uA, fd8347e | 3519 s, failed on model_p1db at ss_hot (design notes); other simulations shared the machine for part of the run |
 | revision 3, 81c0575 | 3553 s; the crossed-corner runs and `make records` shared the machine for part of the run |
 | the n+ pedestal (withdrawn) on the folded extraction, dca1e63 | 330 s for the whole `.ci/run`, of which `make check` took 325 s and the models configuration's spec group 185 s, on an otherwise idle machine |
-| revision 3 on the folded extraction with the storing model, 3124319 (the results above) | 343 s for the whole `.ci/run`, of which `make check` took 339 s and the models configuration's spec group 203 s, on an otherwise idle machine |
-| the same circuit with the documents, records and pending list of the results above, 17a6b54 | 356 s for the whole `.ci/run`, of which `make check` took 351 s and the models configuration's spec group 200 s |
+| revision 3 on the folded extraction with the storing model, 3124319 | 343 s for the whole `.ci/run`, of which `make check` took 339 s and the models configuration's spec group 203 s, on an otherwise idle machine |
+| the same circuit with the documents, records and pending list of 3124319's results, 17a6b54 | 356 s for the whole `.ci/run`, of which `make check` took 351 s and the models configuration's spec group 200 s |
+| the power-down mode with the sleep and wake benches and a third fault, every block extracted, c4af07a (the results above) | 715 s for the whole `.ci/run`, of which the models configuration's spec group took 429 s and its faults 121 s, on an otherwise idle machine |
 
 ## Pins
 
@@ -198,6 +216,7 @@ the folded extraction that the models configuration now simulates.
 | lop, lon | input | LO, 2.44 GHz, 0.8 V peak-to-peak differential from 50 Ω per side, AC-coupled inside |
 | ifp, ifn | output | IF, each into 2 pF |
 | iref | input | 50 µA at 27 °C sourced into the pin, proportional to 1/R of res_high_po |
+| en | input | enable, 1.8 V CMOS, high for on; low powers the mixer down to 0.017 µA at tt, while the reference current still flows into iref |
 
 ## Layout of the repository
 
