@@ -100,6 +100,8 @@ corners, and CI prints it:
   (`make crossings` on d5b7010): -12.21 dBm at ss, −40 °C and low passives, -12.61 dBm at ff, 85 °C and
   high passives, and -13.72 dBm at ff, −40 °C and high passives. Each has more gain than its
   temperature's stack can carry, as at ss_cold, and is listed, not mended.
+- **iq_pair.** The matched I/Q pair driven by its own LO divider, which the specification names as what
+  follows, is not built yet.
 
 Each block also passes its own configuration (`signoff/gm_stage.toml`, `signoff/bleed.toml`,
 `signoff/quad.toml`, `signoff/if_buffer.toml`, `signoff/bias.toml`) with zero DRC errors in KLayout's and
