@@ -129,20 +129,22 @@ simulate the core and cannot see it.
 ## Release run
 
 `make release` runs `signoff run CONFIG --release` on every configuration in `signoff/`, under which
-an open item fails unless the locked limits mark it out of reach. It was run once on commit 3124319, in
-the clean clone of the CI run above (295 s):
+an open item fails unless the locked limits mark it out of reach. It was run on commit 0e4bb19, in a
+clean clone (539 s). The commits after it change only documents and the wording of the pending list.
 
 | Configuration | Verdict |
 |---|---|
+| `signoff/bias.toml` | SIGNOFF PASS |
 | `signoff/bleed.toml` | SIGNOFF PASS |
 | `signoff/gm_stage.toml` | SIGNOFF PASS |
+| `signoff/if_buffer.toml` | SIGNOFF PASS |
 | `signoff/quad.toml` | SIGNOFF PASS |
 | `signoff/islbleed.toml` | SIGNOFF FAIL, on input_p1db alone |
 
 The models configuration fails because signoff reads each entry of the row's `out_of_reach` list as the
 path of a file that records an attempt ("out_of_reach of input_p1db: there is no file attempt 1,
 revision 2 with the quad gate level 40 mV lower: ..."), and the locked limits list the attempts as
-sentences. Every other check of that configuration passed, its two faults among them. The records that
+sentences. Every other check of that configuration passed, its three faults among them. The records that
 such a list can name are in `doc/out_of_reach/` (four attempts and the bound). The fourth, the n+
 pedestal, gave a better figure and was withdrawn. Only the owner of the locked limits can change the
 list, so no release can be cut until it names files. The clone had no locked limits beside it, so its
