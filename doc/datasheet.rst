@@ -83,12 +83,14 @@ ff_hot      0.082                55.9                    1.98
 ==========  ===================  ======================  =======================
 
 At tt and ss_cold the IF loads are still charging through the followers at 5 us, so those figures
-overstate the leakage itself. At ff_hot the current is flat from 1 us on.
+overstate the leakage itself: at tt the current falls from 244 nA at 1 us to 27 nA at 5 us and 9 nA at
+6 us. At ss_hot and ff_hot it is flat from 5 us and 1 us on, at 6.5 and 82 nA (the same runs).
 
 When en rises (driven through 1 kohm with a 100 ps edge, supply steady), the bias lines charge as from a
-supply ramp, with vlo, the quad gate level, last. The quad current is within 1% of its final value
-in 269, 353, 305 and 195 ns at tt, ss_hot, ss_cold and ff_hot after en rises (extracted, wake testbench), and the gain with the measurement window
-opening 500 ns after en rises is 13.64, 12.54, 14.46 and 12.56 dB at the same corners.
+supply ramp, with vlo, the quad gate level, last. The quad current is within 1% of its final value 269,
+353, 305 and 195 ns after en rises at tt, ss_hot, ss_cold and ff_hot (extracted, wake testbench), and
+the gain with the measurement window opening 500 ns after en rises is 13.64, 12.54, 14.46 and 12.56 dB
+at the same corners.
 
 The model follows en at half the supply: with en low its currents stop, its IF outputs follow the quad
 outputs to vdd and iref sits at the clamp's level. It does not model the wake-up time.
