@@ -836,4 +836,4 @@ except the function gain at ss_hot (+0.13 dB, from the faster quad gate level in
 Each gain run at tt costs about 14.8 s of ngspice analysis against 8.7 s before the power-down mode. The
 twelve small power-down devices alone take it from 8.9 to 13.6 s, because each kit MOSFET adds about five
 equations and its own BSIM4 evaluation at every iteration, and the extracted bias block adds about 1.2 s.
-CI's wall time rose from 343 to 715 s, within its 30-minute aim.
+CI's wall time rose from 343 s to 715 s on c4af07a and 516 s on 0a90c39, within its 30-minute aim.

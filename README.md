@@ -210,6 +210,7 @@ transient about half again as costly (design notes, the IF buffer and bias block
 | revision 3 on the folded extraction with the storing model, 3124319 | 343 s for the whole `.ci/run`, of which `make check` took 339 s and the models configuration's spec group 203 s, on an otherwise idle machine |
 | the same circuit with the documents, records and pending list of 3124319's results, 17a6b54 | 356 s for the whole `.ci/run`, of which `make check` took 351 s and the models configuration's spec group 200 s |
 | the power-down mode with the sleep and wake benches and a third fault, every block extracted, c4af07a (the results above) | 715 s for the whole `.ci/run`, of which the models configuration's spec group took 429 s and its faults 121 s, on an otherwise idle machine |
+| the same circuit with the documents, records, pending list and release verdicts above, 0a90c39 | 516 s for the whole `.ci/run`, of which the models configuration's spec group took 296 s and its faults 84 s, with the same figures to every printed digit; no other job ran in either run, and the difference between the two was not traced |
 
 ## Pins
 
