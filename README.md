@@ -221,7 +221,7 @@ transient about half again as costly (design notes, the IF buffer and bias block
 | lop, lon | input | LO, 2.44 GHz, 0.8 V peak-to-peak differential from 50 Ω per side, AC-coupled inside |
 | ifp, ifn | output | IF, each into 2 pF |
 | iref | input | 50 µA at 27 °C sourced into the pin, proportional to 1/R of res_high_po |
-| en | input | enable, 1.8 V CMOS, high for on; low powers the mixer down to 0.017 µA at tt, while the reference current still flows into iref |
+| en | input | enable, 1.8 V CMOS, high for on; low powers the mixer down to 0.017 µA at tt (extracted, the CI run of c4af07a), while the reference current still flows into iref |
 
 ## Layout of the repository
 
