@@ -25,7 +25,7 @@ cifn ifn 0 2p
 
 * calibration units at 100 uA, each equal to a resistor of the mixer whose drop a post-script reads
 * RL in the quad
-xrcal ncal 0 0 sky130_fd_pr__res_high_po_2p85 l=16.05
+xrcal ncal 0 0 sky130_fd_pr__res_high_po_2p85 l=16.45
 ical 0 ncal 100u
 
 * one Rs unit of the transconductor

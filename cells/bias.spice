@@ -30,7 +30,7 @@ xrr6 vr5 vss vss sky130_fd_pr__res_high_po_5p73 l=1.626
 
 * vbl line
 * Eight MPL fingers on one degeneration unit carry 1/6 of MPL's current.
-xmnl vbl iref vss vss sky130_fd_pr__nfet_01v8 w=102.4 l=1 nf=4 ad=14.85 as=22.27 pd=103.56 ps=155.34 nrd=0.002832 nrs=0.002832   $ 64 uA, for the 7 pF of MPL gates
+xmnl vbl iref vss vss sky130_fd_pr__nfet_01v8 w=83.2 l=1 nf=4 ad=12.07 as=18.1 pd=84.36 ps=126.54 nrd=0.003486 nrs=0.003486   $ 52 uA, for the 7 pF of MPL gates
 xmplr vbl vbl lr vdd sky130_fd_pr__pfet_01v8 w=120 l=1 nf=8 ad=17.4 as=21.75 pd=122.3 ps=152.9 nrd=0.002417 nrs=0.002417
 xrlr vdd lr vss sky130_fd_pr__res_high_po_2p85 l=2.44   $ one MPL source unit
 
@@ -38,7 +38,7 @@ xrlr vdd lr vss sky130_fd_pr__res_high_po_2p85 l=2.44   $ one MPL source unit
 * The replica runs at the quad's current density on a poly drop of 0.29 V.
 xmpv vlo pfeed vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0.00725 nrs=0.00725   $ 90 uA, to charge the LO coupling capacitors from en
 xm3l vlo vlo vx vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.3 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 nrd=0.01208 nrs=0.01208   $ four quad fingers
-xrx vx vss vss sky130_fd_pr__res_high_po_0p69 l=5.92   $ 3.3 kohm
+xrx vx vss vss sky130_fd_pr__res_high_po_0p69 l=5.68   $ 3.2 kohm
 
 * output common-mode sense
 * Each sense resistor is bypassed so that the amplifier's input capacitance makes no pole in the loop.

@@ -772,7 +772,7 @@ the device. The history is kept here.
   fed from the PMOS bank.
 * vg line: the replica finger's drain sits a resistor drop below vg, at M1's own Vds, because the short
   channel's DIBL would otherwise cost M1 about 15% of its current against the replica.
-* vbl line: the MPL gates hold about 7 pF, and the line runs at 64 uA to charge them within the start-up
+* vbl line: the MPL gates hold about 7 pF, and the line runs at 52 uA to charge them within the start-up
   window.
 * Quad gate level: the running LO lifts the mean source node by about 70 mV over the replica, which puts
   the mean dp near 0.37 V and leaves the on switch its margin at the trough of the output swing at

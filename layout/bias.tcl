@@ -41,7 +41,7 @@ draw bias {
     set bank {
         mn0 20 2 iref
         mnb 32 2 vbp
-        mnl 25.6 2 vbl
+        mnl 20.8 2 vbl
         mnv 21.5 1 vcp
         mnf 18 1 pfeed
         mnt 16 1 tail
@@ -544,7 +544,7 @@ draw bias {
     via_m2m3 98.5 [expr {$rbottom + 2.0}]
 
     # quad gate and vbl replica resistors
-    set rx_length 5.92
+    set rx_length 5.68
     place xrx sky130_fd_pr__res_high_po_0p69 117.0 [expr {$rbottom + $rx_length / 2}] w 0.69 l $rx_length guard 0
     set y [dict get $low vss]
     rect metal1 116.87 [expr {$y - 0.16}] 117.13 [expr {$head_low + 0.1}]

@@ -92,7 +92,7 @@ draw quad {
 
     # loads, D A B D
     # Each load stays one resistor, because two halves in series would add a second pair of head resistances.
-    set rl_length 16.05
+    set rl_length 16.45
     set rl_bottom 5.93
     set rl_y [expr {$rl_bottom + $rl_length / 2 + 2.02}]
     set rl_top [expr {$rl_y + $rl_length / 2 + 2.02}]
