@@ -419,7 +419,7 @@ the extracted core is 0.06 dB.
 Revision 3 on the extracted core
 --------------------------------
 
-In the clean-clone CI run named in the README, revision 3 holds every row of the specification except
+In the clean-clone CI run of 3124319, revision 3 holds every row of the specification except
 input_p1db at ss_cold. Against the revision 2 run (extracted, the same testbenches):
 
 =====================================  ==============  ==============  ==============  ==============
@@ -585,13 +585,15 @@ revision 3.
 Thin margins at the hot corners
 -------------------------------
 
-P1dB at ss_hot and the gain at ff_hot with 1.62 V stay close to their limits: -11.95 dBm and 12.06 dB, 0.05 and 0.06 dB of margin in the README's CI run. Both are set
+P1dB at ss_hot and the gain at ff_hot with 1.62 V stayed close to their limits: -11.95 dBm and 12.06 dB, 0.05 and 0.06 dB of margin in the clean-clone CI run of 3124319. Both are set
 by the quad gate level and the gain at 1.62 V, against each other: a lower gate level buys P1dB at ss_hot
 and costs gain at ff_hot through the on switch's margin, and every lever recorded so far moves both hot
 corners together. The fourth attempt above gives the single changes (switches of W 128, the gate level
 20 mV lower, the load sources at 52 uA), and the n+ pedestal was the one lever that separated the two
 corners, by a resistor ratio that no corner holds. No other lever was found that costs no row, so the
-margins are left as they are and are printed in every CI run.
+margins were left as they were and are printed in every CI run. The gain's margin turned out to be the
+gain testbench's step error, and both margins were reset later (gain at the fast, hot, low-supply
+corner, below).
 
 The model's P1dB, the third thin margin, now lies within 0.1 dB of the transistors' at ss_hot (model:
 source nodes that store the excess, below).
@@ -599,7 +601,7 @@ source nodes that store the excess, below).
 What is left at ss_cold, restated
 ---------------------------------
 
-input_p1db at ss_cold is -13.19 dBm in the README's CI run, with 14.48 dB of gain there against
+input_p1db at ss_cold is -13.19 dBm in the clean-clone CI run of 3124319, with 14.48 dB of gain there against
 12.06 dB at ff_hot with 1.62 V. The bound is restated here with consistent terms (design review, P1). With the printed terms (M1's floor 0.29 V, switch margin 0.13 V,
 MPL 0.19 V) the 1.62 V stack leaves 0.505 V a side, a ceiling of 12.8 dB at ss_cold. The 0.13 V switch
 margin is the 85 C figure, and at -40 C it is about 0.085 V. The transistors themselves, at 0.96 dB of
@@ -912,3 +914,53 @@ mixer's configuration keeps Sparse 1.3 for its noise bench. The clean-clone CI o
 s, with the single mixer's spec group at 607 s and the pair's at 964 s side by side. The two changes
 account for about 15% of the pair's CPU time, and the rest of the difference from the run of ce77e56 was
 not traced.
+
+Gain at the fast, hot, low-supply corner
+========================================
+
+The gain testbench stepped at most 20 ps, about 20 points an LO cycle, and at that step it read the
+conversion gain about 0.05 dB high at every corner. With a 4 ps step and reltol 1e-4 the fast process
+with low passives at 1.62 V and 85 C read 11.991 dB, and 11.990 dB at 2 ps, against the 12.05 dB that CI
+had printed at 20 ps (``signoff sim signoff/islbleed.toml gain --corner ff_hot --at vdd=1.62`` on the
+circuit of 08b4b60, extracted). The 0.05 dB of margin that the documents gave was the step's error, so
+the row conversion_gain_fast_low_supply was missed, and at 4 ps it reads under 12 dB on the circuit of
+that commit. The gain testbench now steps at 6 ps with reltol 1e-4. On the circuit built below, halving
+that step moves the gain by 0.003 to 0.004 dB at tt, ss_hot, and tt and ff_hot with 1.62 V (one-corner
+runs at 6 and 3 ps on bb67957), and a 6 ps run costs about two thirds of a 4 ps one. The p1db testbench at 4 ps
+gives -11.936 dBm at ss_hot against -11.926 dBm at 20 ps, because P1dB is a ratio of two gains at one
+step, so it stays at 20 ps. So do the function and wake testbenches, whose rows hold by more than
+0.6 dB.
+
+The cause in the circuit is the one given under crossed corners: RL at its low resistor corner and the
+switching efficiency at its hot value at the lowest supply. The follower was examined first, because it
+sits after the compression. It loses 1.7 dB at that corner, where its body effect and its drain
+conductance at 0.55 V of Vds each take about a tenth of its gm. Alone with an ideal sink at that corner,
+native followers of other widths, lengths and currents lose 1.41 to 1.51 dB against 1.43 dB for the
+present one, so no lever was found in it. Nor was one found in M1's length, where L 0.18 gives the most
+gm over gds for its gate capacitance. The changes below were then run as one-corner sign-off runs on trial copies, extracted,
+with the gain on the 4 ps testbench and P1dB on the p1db testbench.
+
+=================================================  ==============  ===========  ===========
+Change from revision 3                             Gain at ff_hot  P1dB at      P1dB at
+                                                   with 1.62 V     ss_hot       ss_cold
+                                                   (dB)            (dBm)        (dBm)
+=================================================  ==============  ===========  ===========
+None                                               11.991          -11.926
+vbl line 56 uA                                     12.018          -11.903
+vbl line 52 uA                                     12.027          -11.897
+vbl line 48 uA                                     12.034          -11.895
+vbl line 52 uA, RL 0.6% longer                     12.070          -11.927      -13.187
+vbl line 52 uA, RL 1.9% longer, gate level -10 mV  12.069          -11.895      -13.168
+vbl line 52 uA, RL 2.5% longer, gate level -10 mV  12.110          -11.923      -13.212
+=================================================  ==============  ===========  ===========
+
+Less load source current lowers the quad current at the same RL drop, so the switches run at a smaller
+overdrive, and both hot corners gain a little. The storing model now follows the transistors at the clip
+ratio of 1.12 that this gives at ss_hot, where the first model had missed model_p1db (model compression
+with the clip ratio above 1, above). It reads 0.03 dB above the transistors there. Below 52 uA little
+more is gained. A longer RL raises the gain at
+every corner by about 0.07 dB per percent and costs about 0.05 dB of P1dB at ss_hot per percent, while
+each 10 mV off the quad gate level buys back about 0.09 dB of P1dB for about 0.08 dB of gain. The last
+row is built: xmnl at W 83.2 (52 uA), RL at l 16.45 and the pedestal resistor xrx at l 5.68 (about
+10 mV less). It lifts the gain at ff_hot with 1.62 V by 0.12 dB and leaves P1dB at ss_hot where it was.
+P1dB at ss_cold falls 0.05 dB, inside the tenth that the out-of-reach row allows.
