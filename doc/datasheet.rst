@@ -52,7 +52,7 @@ and VDD, and trims the bleed through its gate line vbp. The quad current is ther
 current source's current and RL's drop.
 
 The gain rises with the LO amplitude, and from 0.8 V peak-to-peak differential up it is within 0.6 dB of
-its value at 1.6 V (model, ``make records`` on d5b7010 at tt).
+its value at 1.6 V (model, ``make records`` on bb67957 at tt).
 
 .. image:: gain_vs_lo.png
 
@@ -298,22 +298,22 @@ Records
 
 ``make records`` fits the model at tt with the model bench and runs ``benches/records.py`` on its card,
 and runs the two-tone IIP3 on the transistors as well. The results are in ``doc/records/`` and below
-(tt, 1.8 V, ``make records`` on d5b7010, every block extracted). Every record ran without failure.
+(tt, 1.8 V, ``make records`` on bb67957, every block extracted). Every record ran without failure.
 
 =================================================  ===================================================
 Record                                             Result
 =================================================  ===================================================
-Gain against LO, 0.4 to 1.6 V peak-to-peak         11.98, 13.49, 14.11, 14.40, 14.55, 14.63, 14.68 dB
+Gain against LO, 0.4 to 1.6 V peak-to-peak         12.20, 13.67, 14.26, 14.53, 14.67, 14.75, 14.80 dB
 differential at the source (RF -40 dBm), model     at 0.4, 0.6, 0.8, 1.0, 1.2, 1.4, 1.6 V
-Input P1dB against RF frequency, LO 5 MHz below,   -11.28, -11.27, -11.26, -11.26, -11.25 dBm
+Input P1dB against RF frequency, LO 5 MHz below,   -11.40, -11.39, -11.38, -11.38, -11.37 dBm
 model                                              at 2.40, 2.42, 2.44, 2.46, 2.48 GHz
-IIP3, two tones at 2.445 and 2.446 GHz, LO         -1.39, -1.20, -1.20 dBm extrapolated from tones of
+IIP3, two tones at 2.445 and 2.446 GHz, LO         -1.88, -1.49, -1.42 dBm extrapolated from tones of
 2.44 GHz, IF 5 and 6 MHz, extracted                -35, -30 and -25 dBm each
 =================================================  ===================================================
 
 The model has no element that varies across the band other than its pin admittances and its pole, so its
 P1dB is flat over frequency. It was checked against the transistors at 2.445 GHz only. The IIP3 above is
-the transistors'. The model gives +1.22, +1.17 and +0.97 dBm on the same tones, 2.2 to 2.6 dB higher,
+the transistors'. The model gives +0.58, +0.53 and +0.33 dBm on the same tones, 1.8 to 2.5 dB higher,
 because its third-order term is fitted on the transconductor alone while the quad and the source nodes
 add third-order products in the transistors. The model's IIP3 record (``doc/records/iip3.csv``) is
 therefore not the mixer's figure. The IIP3 lies about 10 dB above the P1dB because the compression is set
