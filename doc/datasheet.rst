@@ -4,7 +4,7 @@ islbleed datasheet
 islbleed downconverts a 2.44 GHz RF signal to a low IF in a double-balanced Gilbert cell whose
 transconductor current is mostly bled past the switching quad. You get at least 12 dB of voltage
 conversion gain into a 2 pF baseband filter input at the four sign-off corners, which span 1.62 to
-1.98 V and -40 to 85 C, and the mixer draws 5.87 mA at tt. The input compression point is -12 dBm or
+1.98 V and -40 to 85 C, and the mixer draws 5.85 mA at tt. The input compression point is -12 dBm or
 more at tt, ss_hot and ff_hot and falls short of it at the slow, cold corner, where it is out of reach of
 this topology (see Open items). An enable pin powers the mixer down between bursts. Every block is
 drawn in SKY130. A Verilog-A model of the mixer, with its parameters taken from block simulations at each corner, covers
@@ -43,10 +43,10 @@ per side into lop and lon. Source the reference current into iref from the radio
 IF appears differentially on ifp and ifn. From a supply ramp the quad current settles within 1% in under
 500 ns at every corner (extracted, function testbench).
 
-The RF pins see about 0.29 pF and 0.19 mS a side at 2.445 GHz, and the LO pins about 0.37 pF
+The RF pins see about 0.29 pF and 0.20 mS a side at 2.445 GHz, and the LO pins about 0.37 pF
 (model bench, extracted, tt). A capacitive divider passes about 0.57 of the pin voltage to the M1 gates,
-which lowers the drain voltage that M1 needs at the RF peak. The bleed supplies about two thirds of M1's
-current, so the quad carries 0.6 to 0.9 mA a side and switches with a small overdrive. The output
+which lowers the drain voltage that M1 needs at the RF peak. The bleed supplies about 70% of M1's
+current, so the quad carries 0.5 to 0.8 mA a side and switches with a small overdrive. The output
 common-mode loop compares the mean of the quad outputs with a reference halfway between a 0.39 V pedestal
 and VDD, and trims the bleed through its gate line vbp. The quad current is therefore set by the load
 current source's current and RL's drop.
@@ -88,9 +88,9 @@ overstate the leakage itself: at tt the current falls from 244 nA at 1 us to 27 
 6 us. At ss_hot and ff_hot it is flat from 5 us and 1 us on, at 6.5 and 82 nA (the same runs).
 
 When en rises (driven through 1 kohm with a 100 ps edge, supply steady), the bias lines charge as from a
-supply ramp, with vlo, the quad gate level, last. The quad current is within 1% of its final value 269,
-353, 305 and 195 ns after en rises at tt, ss_hot, ss_cold and ff_hot (extracted, wake testbench), and
-the gain with the measurement window opening 500 ns after en rises is 13.64, 12.54, 14.46 and 12.56 dB
+supply ramp, with vlo, the quad gate level, last. The quad current is within 1% of its final value 276,
+365, 316 and 223 ns after en rises at tt, ss_hot, ss_cold and ff_hot (extracted, wake testbench), and
+the gain with the measurement window opening 500 ns after en rises is 13.75, 12.64, 14.58 and 12.69 dB
 at the same corners.
 
 The model follows en at half the supply: with en low its currents stop, its IF outputs follow the quad
@@ -104,18 +104,18 @@ Block       Devices                                                             
 ==========  ========================================================================  ====================
 gm_stage    nfet_01v8 W 130.5 L 0.18, Rs 33 ohm, Cc 0.62 pF, Ca 0.29 pF, Rg 3 kohm    2.4 mA a side
 bleed       pfet_01v8_lvt W 96 L 0.35 with 120 ohm of source resistance               1.7 mA a side
-quad        nfet_01v8_lvt W 96 L 0.3 (four), Cl 3.6 pF, Rb 5 kohm, RL 2.0 kohm,       0.74 mA a side
-            load current source MPL pfet_01v8 W 720 L 1 with 67 ohm of source         (MPL 0.38 mA)
+quad        nfet_01v8_lvt W 96 L 0.3 (four), Cl 3.6 pF, Rb 5 kohm, RL 2.0 kohm,       0.66 mA a side
+            load current source MPL pfet_01v8 W 720 L 1 with 67 ohm of source         (MPL 0.31 mA)
             resistance
 if_buffer   native nfet_03v3_nvt W 480 L 0.6, sink nfet_01v8 W 400 L 1                0.25 mA a side
-bias        mirrors, M1 replica for vg, MPL replica for vbl, bleed replica for        0.43 mA
+bias        mirrors, M1 replica for vg, MPL replica for vbl, bleed replica for        0.42 mA
             vbp, quad-gate replica for vlo, common-mode amplifier and reference,
             power-down switches
 ==========  ========================================================================  ====================
 
 The currents are from the schematic's operating point at tt with the LO at rest. With the LO running the
-quad current is 0.74 mA a side (extracted, tt). The bias block takes 0.43 mA at tt (operating point of
-the block alone with its outputs held at the reference level, 427.7 uA on the schematic and 427.8 uA
+quad current is 0.66 mA a side (extracted, tt). The bias block takes 0.42 mA at tt (operating point of
+the block alone with its outputs held at the reference level, 415.6 uA on the schematic and 415.7 uA
 extracted, run outside the project), above the 0.35 mA of its budget, because the vg line runs at about
 100 uA and the quad gate level at 90 uA for their start-up speed.
 
@@ -144,36 +144,36 @@ at the RF pins, with RF at 2.445 GHz and a 5 MHz IF. The headroom rows are the l
 ====================================== ======== ======== ======== ======== ========
 Figure                                 tt       ss_hot   ss_cold  ff_hot   Limit
 ====================================== ======== ======== ======== ======== ========
-Conversion gain (dB)                   13.65    12.57    14.47    12.57    >= 12
-Gain from a supply ramp (dB)           13.63    12.54    14.45    12.56    >= 12
-Gain with en rising (dB)               13.64    12.54    14.46    12.56    >= 12
-IF -3 dB bandwidth (MHz)               89.0     72.7     79.5     102.6    >= 20
-Input P1dB (dBm)                       -11.43   -11.93   -13.16   -9.89    >= -12
-Divider ratio alpha                    0.567    0.580    0.581    0.551
-alpha Gm (mS)                          6.60     5.61     6.46     6.69
-Switching efficiency eta               0.694    0.626    0.703    0.687
-I_q, LO running (mA)                   0.737    0.597    0.621    0.886
-Mean quad source node (V)              0.359    0.356    0.351    0.361
-Clip ratio c at -12 dBm                0.96     1.00     1.12     0.80
-Lowest dp at -12 dBm (V)               0.272    0.274    0.261    0.280
-Least on-switch Vds at -12 dBm (V)     0.170    0.156    0.082    0.317
-Lowest quad output at -12 dBm (V)      0.515    0.495    0.408    0.666
-Least MPL Vsd at -12 dBm (V)           0.119    0.120    0.069    0.221
-Lowest follower output at -12 dBm (V)  0.519    0.521    0.343    0.720
-I_q settled within 1% (ns)             264      346      307      193
-I_q settled from en rising (ns)        269      353      305      195
-Loop phase margin (deg)                61.8     65.7     63.1     60.7
-Loop crossover (MHz)                   9.5      6.8      8.9      10.5
+Conversion gain (dB)                   13.71    12.61    14.54    12.65    >= 12
+Gain from a supply ramp (dB)           13.75    12.64    14.57    12.69    >= 12
+Gain with en rising (dB)               13.75    12.64    14.58    12.69    >= 12
+IF -3 dB bandwidth (MHz)               86.6     70.8     77.3     99.9     >= 20
+Input P1dB (dBm)                       -11.48   -11.92   -13.21   -9.97    >= -12
+Divider ratio alpha                    0.567    0.580    0.580    0.550
+alpha Gm (mS)                          6.56     5.59     6.43     6.64
+Switching efficiency eta               0.687    0.617    0.696    0.682
+I_q, LO running (mA)                   0.659    0.530    0.553    0.796
+Mean quad source node (V)              0.356    0.354    0.348    0.359
+Clip ratio c at -12 dBm                1.06     1.12     1.25     0.89
+Lowest dp at -12 dBm (V)               0.269    0.272    0.258    0.277
+Least on-switch Vds at -12 dBm (V)     0.166    0.153    0.079    0.313
+Lowest quad output at -12 dBm (V)      0.509    0.491    0.403    0.659
+Least MPL Vsd at -12 dBm (V)           0.115    0.116    0.064    0.220
+Lowest follower output at -12 dBm (V)  0.513    0.517    0.338    0.714
+I_q settled within 1% (ns)             271      359      317      225
+I_q settled from en rising (ns)        276      365      316      223
+Loop phase margin (deg)                62.7     66.7     63.5     61.7
+Loop crossover (MHz)                   9.2      6.5      8.7      10.1
 ====================================== ======== ======== ======== ======== ========
 
-The supply current is 5.87 mA at tt (extracted, supply testbench). At ff_hot's process, temperature
-and passives with a 1.62 V supply the gain is 12.05 dB (extracted, gain testbench, the project row
+The supply current is 5.85 mA at tt (extracted, supply testbench). At ff_hot's process, temperature
+and passives with a 1.62 V supply the gain is 12.11 dB (extracted, gain testbench, the project row
 conversion_gain_fast_low_supply).
 
-The slow, cold corner compresses early because its gain is 14.47 dB, 2.4 dB above the fast, hot
+The slow, cold corner compresses early because its gain is 14.54 dB, 2.4 dB above the fast, hot
 corner at 1.62 V. The gain spreads over the corners with RL's resistor corner and temperature and with the
 switching efficiency's temperature, and the fast, hot corner must still hold 12 dB at 1.62 V. At ss_cold
-the on switches keep only 82 mV at the trough of the swing and MPL 69 mV at the crest. The 1.62 V
+the on switches keep only 79 mV at the trough of the swing and MPL 64 mV at the crest. The 1.62 V
 stack holds about 13.2 dB of gain there, and the row is out of reach of this topology at the specified
 bleed share (Open items). The design notes give the causes, the attempts and the bound.
 
@@ -187,10 +187,10 @@ ifp - ifn into the 2 pF loads, with the quad held switched (extracted).
 Mismatch
 --------
 
-Over 30 fixed-seed mismatch samples at tt (extracted), the IF offset with the LO running spans -23.2 to
-21.1 mV at 3 sigma, the mean quad current of the two sides spreads by 0.88% (sigma over mean), and the
-split between the sides by 0.75% of I_q (sigma). The common-mode loop holds the mean, and the degenerated
-bleed and M1 pairs hold the split. The gain of 30 samples at ss_hot is 12.47 dB or more. Over 300 samples
+Over 30 fixed-seed mismatch samples at tt (extracted), the IF offset with the LO running spans -20.5 to
+19.4 mV at 3 sigma, the mean quad current of the two sides spreads by 0.85% (sigma over mean), and the
+split between the sides by 0.70% of I_q (sigma). The common-mode loop holds the mean, and the degenerated
+bleed and M1 pairs hold the split. The gain of 30 samples at ss_hot is 12.49 dB or more. Over 300 samples
 of the core before the bias block was drawn, the offset's sigma was 6.7 mV (design notes, folded
 extraction).
 
@@ -202,7 +202,7 @@ ngspice has no periodic noise analysis and its devices are silent in a transient
 bleed terms are taken at 2.44 GHz and referred through the held path's own gain with both sidebands
 counted. The quad, load, MPL, buffer and bias terms are taken at 100 kHz and referred through the
 conversion gain that the noise testbench measures itself. The source's own noise is excluded. The total
-is 7.18 nV/rtHz at tt (extracted), against at most 10.
+is 7.02 nV/rtHz at tt (extracted), against at most 10.
 
 .. image:: noise.png
 
@@ -233,7 +233,7 @@ and instantiate it as below:
     pre_osdi build/model/islbleed.osdi
     .endc
     ndut rfp rfn lop lon ifp ifn iref en vdd vss islbleed_card
-    .model islbleed_card islbleed_model alpha=0.568 gm=0.0112 ...
+    .model islbleed_card islbleed_model alpha=0.568 gm=0.0111 ...
 
 The model bench (``benches/model.py``) fits every parameter at one corner and leaves the card as
 ``islbleed_card.spice`` in its run folder. It fits from block runs of the core, never from the mixer's own
@@ -256,25 +256,25 @@ These are the parameters at each corner (model bench, extracted block runs, CI r
 =====================================  ========  ========  ========  ========
 Parameter                              tt        ss_hot    ss_cold   ff_hot
 =====================================  ========  ========  ========  ========
-alpha, divider ratio                   0.569     0.581     0.582     0.552
-gm, delivered at the drain ports (mS)  11.21     9.01      10.71     11.78
-g3, third-order term (mA/V^3)          -22.7     -18.3     -22.9     -24.8
-c_rf, RF pin capacitance (fF)          287       312       311       265
-g_rf, RF pin conductance (uS)          195       204       181       203
-iq, quad current a side (mA)           0.734     0.595     0.618     0.884
-i_clip, switch pair knee (uA)          36.7      29.8      30.9      44.2
-tau, source-node pole at iq (ps)       22.1      26.4      24.3      13.8
-k_leak, source-node leak               0.048     0.073     0.061     0.040
-c_lo, LO pin capacitance (fF)          369       368       365       373
-g_lo, LO pin conductance (uS)          46        43        22        70
+alpha, divider ratio                   0.568     0.580     0.581     0.551
+gm, delivered at the drain ports (mS)  11.10     8.90      10.61     11.66
+g3, third-order term (mA/V^3)          -25.7     -19.8     -26.1     -27.5
+c_rf, RF pin capacitance (fF)          288       313       312       266
+g_rf, RF pin conductance (uS)          203       214       190       210
+iq, quad current a side (mA)           0.656     0.530     0.550     0.793
+i_clip, switch pair knee (uA)          32.8      26.5      27.5      39.6
+tau, source-node pole at iq (ps)       20.9      25.8      22.9      11.7
+k_leak, source-node leak               0.049     0.094     0.056     0.039
+c_lo, LO pin capacitance (fF)          367       366       362       371
+g_lo, LO pin conductance (uS)          46        44        23        69
 k_lo, LO at the gates over the pins    0.913     0.922     0.923     0.901
-v_x, commutation width (mV)            142.9     153.5     120.3     166.8
-rl, load resistance (ohm)              1702      1949      1889      1478
-i_load, load current source (mA)       0.325     0.277     0.290     0.359
-c_out, output capacitance (fF)         1051      1125      1060      1050
-v_floor, floor level (V)               0.065     0.063     0.042     0.086
-w_floor, floor width (V)               0.180     0.195     0.169     0.195
-w_ceil, ceiling width (V)              0.088     0.092     0.075     0.100
+v_x, commutation width (mV)            139.7     150.2     117.7     163.0
+rl, load resistance (ohm)              1734      1983      1924      1505
+i_load, load current source (mA)       0.253     0.215     0.227     0.277
+c_out, output capacitance (fF)         1060      1136      1070      1059
+v_floor, floor level (V)               0.061     0.058     0.037     0.083
+w_floor, floor width (V)               0.184     0.200     0.174     0.197
+w_ceil, ceiling width (V)              0.080     0.084     0.068     0.091
 a_buf, follower gain                   0.840     0.826     0.843     0.836
 v_shift, follower level shift (V)      -0.073    -0.101    0.013     -0.149
 =====================================  ========  ========  ========  ========
@@ -284,14 +284,14 @@ The model is held to the extracted transistors on two figures, in the same CI ru
 ====================================== ======== ======== ======== ======== ========
 Figure                                 tt       ss_hot   ss_cold  ff_hot   Limit
 ====================================== ======== ======== ======== ======== ========
-Conversion gain, model (dB)            14.11    13.12    15.01    12.98
-Model less transistors, gain (dB)      +0.47    +0.54    +0.54    +0.41    +-1
-Input P1dB, model (dBm)                -11.25   -11.88   -12.99   -9.48
-Model less transistors, P1dB (dB)      +0.18    +0.05    +0.16    +0.41    +-1
+Conversion gain, model (dB)            14.26    13.22    15.16    13.15
+Model less transistors, gain (dB)      +0.50    +0.56    +0.56    +0.45    +-1
+Input P1dB, model (dBm)                -11.37   -11.90   -13.14   -9.59
+Model less transistors, P1dB (dB)      +0.12    +0.03    +0.08    +0.39    +-1
 ====================================== ======== ======== ======== ======== ========
 
-The model's P1dB lies 0.05 to 0.41 dB above the transistors' at the four corners, and its gain 0.41 to
-0.54 dB above theirs.
+The model's P1dB lies 0.03 to 0.39 dB above the transistors' at the four corners, and its gain 0.45 to
+0.56 dB above theirs.
 
 Records
 -------
@@ -373,25 +373,25 @@ rows are referred to the pins, and the table gives the gain referred to the sour
 =======================================  ========  ========  ========  ========  =========
 Figure                                   tt        ss_hot    ss_cold   ff_hot    Limit
 =======================================  ========  ========  ========  ========  =========
-I gain, referred to the pins (dB)        14.03     12.42     14.80     13.10     >= 12
-Q gain, referred to the pins (dB)        14.03     12.42     14.80     13.09     >= 12
-I gain, referred to the source (dB)      13.02     11.29     13.66     12.19
-Q gain, referred to the source (dB)      13.02     11.28     13.66     12.19
-LO at the gates, lesser core (V peak)    0.444     0.354     0.444     0.439     >= 0.35
-Phase error (deg)                        -0.03     -0.02     -0.04     -0.01     +-1
-Gain from a supply ramp (dB)             13.98     12.32     14.74     13.06     >= 12
-Gain 500 ns after en rises (dB)          13.97     12.21     14.70     13.06     >= 12
-I_q settled after en rises (ns)          374       458       414       292
-Supply current (mA)                      21.38     17.98     18.43     24.96     <= 22 tt
-Supply current with en low (uA)          0.028     0.017     0.033     0.183     <= 20
+I gain, referred to the pins (dB)        14.19     12.55     14.95     13.24     >= 12
+Q gain, referred to the pins (dB)        14.19     12.54     14.95     13.24     >= 12
+I gain, referred to the source (dB)      13.16     11.40     13.81     12.33
+Q gain, referred to the source (dB)      13.16     11.39     13.81     12.33
+LO at the gates, lesser core (V peak)    0.446     0.355     0.446     0.441     >= 0.35
+Phase error (deg)                        -0.04     -0.01     -0.04     -0.02     +-1
+Gain from a supply ramp (dB)             14.14     12.44     14.88     13.20     >= 12
+Gain 500 ns after en rises (dB)          14.12     12.33     14.85     13.20     >= 12
+I_q settled after en rises (ns)          382       463       426       329
+Supply current (mA)                      21.35     17.96     18.40     24.93     <= 22 tt
+Supply current with en low (uA)          0.029     0.017     0.033     0.183     <= 20
 =======================================  ========  ========  ========  ========  =========
 
 .. image:: iq_outputs.png
 
 The Q output leads the I output by a quarter of the IF period, as the RF sits above the LO. The start-up
 gains are read at a 10 MHz IF. Over 30 mismatch samples at tt (10 MHz IF, 100 ns window) the
-gain imbalance is -0.004 dB mean with a 0.10 dB sigma, the phase error 0.17 deg mean with a 0.77 deg
-sigma, and the image rejection 34.7 dB in the worst sample and 44.0 dB on average. The image rejection
+gain imbalance is -0.001 dB mean with a 0.09 dB sigma, the phase error 0.18 deg mean with a 0.81 deg
+sigma, and the image rejection 34.3 dB in the worst sample and 43.6 dB on average. The image rejection
 follows from the gain ratio e and the phase error phi of the two IF tones as
 (1 + 2 e cos phi + e^2) / (1 - 2 e cos phi + e^2).
 
@@ -403,41 +403,42 @@ below the nominal drive, where the LO at the held quads' gates falls to 0.335 V.
 
 The LO at the gates falls with frequency, because the buffers' output pole sits near 2 GHz. At ss_hot,
 one-corner runs of the iq bench at the band's ends (``signoff sim signoff/islbleed_iq.toml iq --corner
-ss_hot --at flo2=...`` on 61a3e61, on the same netlists as the CI run: the core extracted, the
+ss_hot --at flo2=...`` on fc91029, on the same netlists as the CI run: the core extracted, the
 divider, buffers and splitter on their schematics) give:
 
 =================================  ===========  ===========  ===========
 Doubled LO (GHz)                   4.80         4.88         4.96
 =================================  ===========  ===========  ===========
-LO at the gates (V peak)           0.363        0.354        0.345
-Lesser gain, pins (dB)             12.53        12.42        12.31
+LO at the gates (V peak)           0.364        0.355        0.347
+Lesser gain, pins (dB)             12.65        12.54        12.43
 =================================  ===========  ===========  ===========
 
-At the band's top the gate amplitude is 0.005 V under the 0.35 V that the buffers are sized for, and
+At the band's top the gate amplitude is 0.003 V under the 0.35 V that the buffers are sized for, and
 the gain still holds 12 dB. The row lo_at_gates is judged at 4.88 GHz.
 
 With en low, every block of the pair is off: the supply current is 0.017 to 0.183 uA, the LO lines sit
 at vdd and the IF outputs within 0.06 V of it, and the bench's reference current flows to vss through the splitter's clamp,
-which holds iref at 14 to 23 mV. The quad current settles within 1% 292 to 458 ns after en rises, about
+which holds iref at 14 to 23 mV. The quad current settles within 1% 329 to 463 ns after en rises, about
 100 ns later than in the single mixer, because the splitter's long-channel mirrors charge first.
 
 Open items
 ----------
 
-The input compression point is out of reach at ss_cold: -13.16 dBm there (extracted) against -12 dBm.
-The 1.62 V stack holds about 13.2 dB of gain at ss_cold, which has 14.47 dB because the gain spreads
-2.4 dB over the 1.62 V cases, and the one lever found (M1 at about 0.7 of its current at -40 C) would
-take the bleed to about 57%, away from the share that the design centres on. The locked limits mark the
-row out of reach, and it stays printed as unmet with its best figure. Outside the locked corners
-(``make crossings`` on d5b7010, extracted), the gain misses 12 dB at the slow process and 85 C with low
-resistors and capacitors (11.42 dB at 1.62 V and 11.92 dB at 1.98 V), and with a 1.62 V supply P1dB is
--12.21 dBm at the slow process, -40 C and low passives, -12.61 dBm at the fast process, 85 C and high
-passives, and -13.72 dBm at the fast process, -40 C and high passives. All stand in
-``signoff/pending``. P1dB at ss_hot and the gain at ff_hot with 1.62 V hold their limits by 0.07 and
-0.05 dB. The bias block takes about 0.08 mA more than its budget, because its vg and vlo lines run fast
-enough for start-up and wake-up, and the supply current at tt is 5.87 mA against 6.
+The input compression point is out of reach at ss_cold: -13.21 dBm there (extracted) against -12 dBm,
+and -13.16 dBm at best, in the CI run of c4af07a before the gain at ff_hot with 1.62 V was mended
+(design notes). The 1.62 V stack holds about 13.2 dB of gain at ss_cold, which has 14.54 dB because the
+gain spreads 2.4 dB over the 1.62 V cases, and the one lever found (M1 at about 0.7 of its current at
+-40 C) would take the bleed to about 57%, away from the share that the design centres on. The locked
+limits mark the row out of reach, and it stays printed as unmet with its best figure. Outside the
+locked corners (``make crossings`` on 8c76313, extracted), the gain misses 12 dB at the slow process,
+85 C and 1.62 V with low resistors and capacitors (11.49 dB) and reaches 12.00 dB there at 1.98 V, and
+with a 1.62 V supply P1dB is -12.24 dBm at the slow process, -40 C and low passives, -12.62 dBm at the
+fast process, 85 C and high passives, and -13.78 dBm at the fast process, -40 C and high passives. All
+stand in ``signoff/pending``. P1dB at ss_hot and the gain at ff_hot with 1.62 V hold their limits by
+0.08 and 0.11 dB. The bias block takes about 0.07 mA more than its budget, because its vg and vlo
+lines run fast enough for start-up and wake-up, and the supply current at tt is 5.85 mA against 6.
 
 The I/Q pair's divider, buffers and splitter are not drawn yet, so its figures come from their
-schematics beside the core's extracted blocks. Its thin margins are the LO at the gates at ss_hot (1%
-above 0.35 V at 4.88 GHz, and 0.345 V at the band's top) and the quad current's settling after
-en at ss_hot, 42 ns before the wake window opens.
+schematics beside the core's extracted blocks. Its thin margins are the LO at the gates at ss_hot (1.6%
+above 0.35 V at 4.88 GHz, and 0.347 V at the band's top) and the quad current's settling after
+en at ss_hot, 37 ns before the wake window opens.

@@ -964,3 +964,29 @@ each 10 mV off the quad gate level buys back about 0.09 dB of P1dB for about 0.0
 row is built: xmnl at W 83.2 (52 uA), RL at l 16.45 and the pedestal resistor xrx at l 5.68 (about
 10 mV less). It lifts the gain at ff_hot with 1.62 V by 0.12 dB and leaves P1dB at ss_hot where it was.
 P1dB at ss_cold falls 0.05 dB, inside the tenth that the out-of-reach row allows.
+
+In the clean-clone CI run of fc91029 the row reads 12.11 dB on the 6 ps testbench, P1dB at ss_hot
+-11.92 dBm and at ss_cold -13.21 dBm, and every other row holds at every corner where it held. The model
+bench runs the model and the transistors on the same 20 ps stimulus, so model_gain compares the two at
+one step. The slower vbl line leaves the pair's quad current settling 463 ns after en rises at ss_hot,
+5 ns later than before, against the 500 ns wake window. The gain testbench's 35 runs in that
+configuration made its spec group 792 s long, against 569 s in the CI run of 0b11270, and the whole
+CI run took 1121 s.
+
+``make crossings`` on 8c76313, with the gain on the 6 ps testbench, gives the figures below. Against the
+run on d5b7010, whose gain testbench stepped at 20 ps, the gain rose by 0.04 to 0.08 dB at every crossing,
+the supply current fell by about 0.02 mA and the compression point fell by 0.06 dB or less, the most at
+the fast process, -40 C and high passives. Every block's own row still holds at every crossing.
+
+=================  ========  ======  =======
+Crossing           Gain      Supply  P1dB
+                   dB        mA      dBm
+=================  ========  ======  =======
+x_ss_cold_low      13.58     6.42    -12.24
+x_ff_hot_lv        12.11     6.50    -11.75
+x_ff_hot_lv_high   13.17     5.03    -12.62
+x_ss_hot_hv_low    12.00     6.80
+x_ss_hot_lv_low    11.49     6.36    -11.32
+x_ff_cold_hv_high  15.66     5.48
+x_ff_cold_lv_high  15.14     5.05    -13.78
+=================  ========  ======  =======

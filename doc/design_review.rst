@@ -651,3 +651,21 @@ and that the divider has two states 180 deg apart with Q lagging I in both, so i
 divider locks at ss_cold at both ends of the band and both drives in the run above. The reviewer's
 estimate of 40 to 45 s for an iq run was short: it takes about 125 s of analysis at tt (design notes,
 cost of a pair run).
+
+The gain testbench's step
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - At 20 ps the gain testbench read 0.05 dB high, hiding 11.99 dB at ff, 1.62 V, 85 C, low passives.
+     - Blocks a row
+     - 6 ps step, vbl 52 uA, RL 2.5% longer, pedestal -10 mV
+     - CI of fc91029

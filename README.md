@@ -2,8 +2,8 @@
 
 islbleed is a double-balanced Gilbert-cell downconversion mixer with current bleeding for the 2.44 GHz
 direct-conversion receiver of a SKY130 radio chip. A capacitive divider passes about 0.57 of the RF pin
-voltage to a degenerated pseudo-differential transconductor, and a PMOS bleed network supplies about two
-thirds of its current, so the LO switching quad carries only the rest and switches with a small overdrive.
+voltage to a degenerated pseudo-differential transconductor, and a PMOS bleed network supplies about 70%
+of its current, so the LO switching quad carries only the rest and switches with a small overdrive.
 Each quad output has a res_high_po load with a PMOS current source (MPL) beside it, so the load can be
 large without a large drop. An output common-mode loop sets the bleed, which holds the quad current and
 the output level. A native NMOS source follower drives the 2 pF baseband filter input. Every current is
@@ -37,34 +37,37 @@ schematics.
 ## Results
 
 Every figure below is from `signoff run signoff/islbleed.toml` in the clean-clone CI run of commit
-c4af07a (`.ci/run`, wall time in the table under Setting up). The circuit is revision 3 with the
-power-down mode and the quad gate level at 90 uA. Every block is simulated from the project's folded
-extraction of its layout (`make extract`, capacitance only), with estimated wire loads between the
-blocks. Gain and compression are taken with RF at 2.445 GHz and a 2.44 GHz LO, giving a 5 MHz IF, and
-are referred to the differential voltage at the RF pins.
+fc91029 (`.ci/run`, wall time in the table under Setting up). The circuit is revision 3 with the
+power-down mode, the quad gate level at 90 uA, and the load sources, RL and quad gate pedestal set for
+the gain at ff_hot with 1.62 V (design notes, gain at the fast, hot, low-supply corner). Every block is
+simulated from the project's folded extraction of its layout (`make extract`, capacitance only), with
+estimated wire loads between the blocks. Gain and compression are taken with RF at 2.445 GHz and a 2.44 GHz LO, giving a 5 MHz IF, and
+are referred to the differential voltage at the RF pins. The gain testbench steps at 6 ps. The function
+and wake testbenches step at 20 ps, which reads their gains about 0.05 dB high, and so does the
+compression testbench, whose P1dB at ss_hot agrees with a 4 ps run within 0.01 dB (design notes).
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| function_typical, gain from a supply ramp (dB) | ≥ 12 | 13.63 |  |  |  | met |
-| function, gain from a supply ramp (dB) | ≥ 12 | 13.63 | 12.54 | 14.45 | 12.56 | met |
-| conversion_gain (dB) | ≥ 12 | 13.65 | 12.57 | 14.47 | 12.57 | met |
-| if_bandwidth (MHz) | ≥ 20 | 89.0 | 72.7 | 79.5 | 102.6 | met |
-| input_p1db (dBm) | ≥ −12 | -11.43 | -11.93 | -13.16 | -9.89 | met at tt, ss_hot and ff_hot; out of reach at ss_cold, pending |
-| input_noise, estimate (nV/√Hz) | ≤ 10 | 7.18 |  |  |  | met |
-| input_noise_stretch, estimate (nV/√Hz) | ≤ 6 | 7.18 |  |  |  | missed (stretch) |
-| supply_current (mA) | ≤ 6 | 5.87 |  |  |  | met |
-| loop_stability, phase margin (deg) | ≥ 45 | 61.8 | 65.7 | 63.1 | 60.7 | met |
-| if_offset, 3σ span of 30 samples at tt (mV) | ±30 | -23.21 to 21.07 |  |  |  | met |
-| model_gain, model less transistors (dB) | ±1 | +0.47 | +0.54 | +0.54 | +0.41 | met |
-| quad_current_mismatch, σ/mean of I_q over 30 samples | ≤ 0.02 | 0.0088 |  |  |  | met |
-| quad_current_split, σ of (I_qp − I_qn)/I_q over 30 samples | ≤ 0.02 | 0.0075 |  |  |  | met |
-| conversion_gain_mismatch, worst of 30 samples (dB) | ≥ 12 |  | 12.47 |  |  | met |
-| conversion_gain_fast_low_supply, ff_hot at 1.62 V (dB) | ≥ 12 |  |  |  | 12.05 | met |
-| input_p1db_met_corners (dBm) | ≥ −12 | -11.43 | -11.93 |  | -9.89 | met |
-| model_p1db, model less transistors (dB) | ±1 | +0.18 | +0.05 | +0.16 | +0.41 | met |
+| function_typical, gain from a supply ramp (dB) | ≥ 12 | 13.75 |  |  |  | met |
+| function, gain from a supply ramp (dB) | ≥ 12 | 13.75 | 12.64 | 14.57 | 12.69 | met |
+| conversion_gain (dB) | ≥ 12 | 13.71 | 12.61 | 14.54 | 12.65 | met |
+| if_bandwidth (MHz) | ≥ 20 | 86.6 | 70.8 | 77.3 | 99.9 | met |
+| input_p1db (dBm) | ≥ −12 | -11.48 | -11.92 | -13.21 | -9.97 | met at tt, ss_hot and ff_hot; out of reach at ss_cold, pending |
+| input_noise, estimate (nV/√Hz) | ≤ 10 | 7.02 |  |  |  | met |
+| input_noise_stretch, estimate (nV/√Hz) | ≤ 6 | 7.02 |  |  |  | missed (stretch) |
+| supply_current (mA) | ≤ 6 | 5.85 |  |  |  | met |
+| loop_stability, phase margin (deg) | ≥ 45 | 62.7 | 66.7 | 63.5 | 61.7 | met |
+| if_offset, 3σ span of 30 samples at tt (mV) | ±30 | -20.52 to 19.38 |  |  |  | met |
+| model_gain, model less transistors (dB) | ±1 | +0.50 | +0.56 | +0.56 | +0.45 | met |
+| quad_current_mismatch, σ/mean of I_q over 30 samples | ≤ 0.02 | 0.0085 |  |  |  | met |
+| quad_current_split, σ of (I_qp − I_qn)/I_q over 30 samples | ≤ 0.02 | 0.0070 |  |  |  | met |
+| conversion_gain_mismatch, worst of 30 samples (dB) | ≥ 12 |  | 12.49 |  |  | met |
+| conversion_gain_fast_low_supply, ff_hot at 1.62 V (dB) | ≥ 12 |  |  |  | 12.11 | met |
+| input_p1db_met_corners (dBm) | ≥ −12 | -11.48 | -11.92 |  | -9.97 | met |
+| model_p1db, model less transistors (dB) | ±1 | +0.12 | +0.03 | +0.08 | +0.39 | met |
 | sleep_current_typical, supply with en low (µA) | ≤ 1 | 0.017 |  |  |  | met |
 | sleep_current, supply with en low (µA) | ≤ 10 | 0.017 | 0.006 | 0.015 | 0.082 | met |
-| wake_gain, gain with the window 500 ns after en rises (dB) | ≥ 12 | 13.64 | 12.54 | 14.46 | 12.56 | met |
+| wake_gain, gain with the window 500 ns after en rises (dB) | ≥ 12 | 13.75 | 12.64 | 14.58 | 12.69 | met |
 
 The corners are tt (1.8 V, 27 °C), ss_hot (1.62 V, 85 °C, res and cap high), ss_cold (1.62 V, −40 °C,
 res and cap high) and ff_hot (1.98 V, 85 °C, res and cap low). The noise figure is an estimate from
@@ -76,14 +79,14 @@ ff_hot's process, temperature and passives with a 1.62 V supply, input_p1db at t
 it is met, the model's P1dB against the transistors', which must hold before the model's linearity
 records are published, and the power-down mode's sleep current (the mean over 1 µs from 5 µs after en
 falls, with the LO and RF at rest) and wake-up gain (en driven through 1 kΩ with a 100 ps edge). The
-quad current settles within 1% 195 to 353 ns after en rises.
+quad current settles within 1% 223 to 365 ns after en rises.
 
-Against revision 3's run of 3124319, the function gain at ss_hot rose by 0.13 dB, because the quad gate
-level now settles before the window opens, and no other gain or compression figure moved by more than
-0.05 dB. The IF bandwidth fell by 4 to 5% and the loop's phase margin by 3 to 4 deg with the IF buffer
-and bias block extracted, and the offset's samples now draw from more devices (design notes, the IF
-buffer and bias block extracted). Two margins stay thin: P1dB at ss_hot is 0.07 dB above -12 dBm and the
-fast low-supply gain 0.05 dB above 12 dB (design notes, thin margins at the hot corners).
+Against the CI run of c4af07a, the gain rose by 0.04 to 0.08 dB at the four corners on a testbench
+that now reads it about 0.05 dB lower, compression moved by 0.05 dB or less at tt, ss_hot and ss_cold
+and by 0.08 dB at ff_hot, the IF bandwidth fell by about 3% with the longer RL, and the supply current
+fell by 0.02 mA. Two margins stay thin: P1dB at ss_hot is 0.08 dB above -12 dBm and the fast
+low-supply gain 0.11 dB above 12 dB (design notes, thin margins at the hot corners and gain at the fast,
+hot, low-supply corner).
 
 ## The I/Q pair
 
@@ -103,7 +106,7 @@ core, the divider and the buffers their own copy of iref. Every block takes en.
 ```
 
 `signoff/islbleed_iq.toml` holds the pair's rows, which are the project's own, at the single mixer's four
-corners. The figures below are from its run in the clean-clone CI run of 62e546c (1193 s for the
+corners. The figures below are from its run in the clean-clone CI run of fc91029 (1121 s for the
 whole `.ci/run`, table under Setting up). The core's five
 blocks are simulated from their folded extraction and the divider, buffers and splitter from their
 schematics, with estimated wire loads between the blocks, so each row reads "met on the schematic". The
@@ -113,27 +116,27 @@ start-up rows use a 10 MHz IF, and the mismatch rows a 10 MHz IF over 100 ns.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| iq_gain, the lesser of I and Q (dB) | ≥ 12 | 14.03 | 12.42 | 14.80 | 13.09 | met |
-| gain referred to the source, the lesser (dB), printed | | 13.02 | 11.28 | 13.66 | 12.19 | |
-| lo_at_gates, LO fundamental between glp and gln, the lesser core (V peak) | ≥ 0.35 | 0.444 | 0.354 | 0.444 | 0.439 | met |
-| function, lesser gain from a supply ramp (dB) | ≥ 12 | 13.98 | 12.32 | 14.74 | 13.06 | met |
-| wake_gain, lesser gain 500 ns after en rises (dB) | ≥ 12 | 13.97 | 12.21 | 14.70 | 13.06 | met |
-| phase_error, Q against I less 90° (deg) | ±1 | -0.03 | -0.02 | -0.04 | -0.01 | met |
-| phase_error_mismatch, mean ± 3σ of 30 samples (deg) | ±3 | -2.14 to 2.48 | | | | met |
-| gain_imbalance, I over Q, mean ± 3σ of 30 samples (dB) | ±0.5 | -0.30 to 0.30 | | | | met |
-| image_rejection, least of 30 samples (dB) | ≥ 30 | 34.7 | | | | met |
+| iq_gain, the lesser of I and Q (dB) | ≥ 12 | 14.19 | 12.54 | 14.95 | 13.24 | met |
+| gain referred to the source, the lesser (dB), printed | | 13.16 | 11.39 | 13.81 | 12.33 | |
+| lo_at_gates, LO fundamental between glp and gln, the lesser core (V peak) | ≥ 0.35 | 0.446 | 0.355 | 0.446 | 0.441 | met |
+| function, lesser gain from a supply ramp (dB) | ≥ 12 | 14.14 | 12.44 | 14.88 | 13.20 | met |
+| wake_gain, lesser gain 500 ns after en rises (dB) | ≥ 12 | 14.12 | 12.33 | 14.85 | 13.20 | met |
+| phase_error, Q against I less 90° (deg) | ±1 | -0.04 | -0.01 | -0.04 | -0.02 | met |
+| phase_error_mismatch, mean ± 3σ of 30 samples (deg) | ±3 | -2.25 to 2.62 | | | | met |
+| gain_imbalance, I over Q, mean ± 3σ of 30 samples (dB) | ±0.5 | -0.27 to 0.27 | | | | met |
+| image_rejection, least of 30 samples (dB) | ≥ 30 | 34.3 | | | | met |
 | divider_lock, phase drift between two windows of 100 periods (deg) | ≤ 2 | 0.008 | 0.011 | 0.007 | 0.004 | met |
-| supply_current (mA) | ≤ 22 | 21.38 | | | | met |
-| sleep_current_typical, supply with en low (µA) | ≤ 2 | 0.028 | | | | met |
-| sleep_current, supply with en low (µA) | ≤ 20 | 0.028 | 0.017 | 0.033 | 0.183 | met |
+| supply_current (mA) | ≤ 22 | 21.35 | | | | met |
+| sleep_current_typical, supply with en low (µA) | ≤ 2 | 0.029 | | | | met |
+| sleep_current, supply with en low (µA) | ≤ 20 | 0.029 | 0.017 | 0.033 | 0.183 | met |
 
 The lock row takes the worst of 4.56 and 5.21 GHz at the nominal drive and 3 dB below it at each
 corner, with the quads held at their operating point as the load. A deliberate test bug that exchanges
 the divider's I and Q taps at the buffers (`tests/faults/iq_taps_swapped.patch`) is caught by the
 phase-error row, which reads about -180 deg at every corner. Three margins are thin: the LO at the gates
-at ss_hot is 1% above its row at 4.88 GHz and 0.345 V at the band's top, 4.96 GHz, where the gain is
-12.31 dB (a one-corner run, datasheet), the quad current settles 456 to 458 ns after en rises at ss_hot against
-the wake window's 500 ns, and the supply current at tt is 0.62 mA under its row (design notes, the I/Q
+at ss_hot is 1.6% above its row at 4.88 GHz and 0.347 V at the band's top, 4.96 GHz, where the gain is
+12.43 dB (a one-corner run, datasheet), the quad current settles 461 to 463 ns after en rises at ss_hot against
+the wake window's 500 ns, and the supply current at tt is 0.65 mA under its row (design notes, the I/Q
 pair). The divider, buffers and splitter are not drawn yet (`signoff/pending`).
 
 ![I and Q outputs at tt](doc/iq_outputs.png)
@@ -144,20 +147,21 @@ pair). The divider, buffers and splitter are not drawn yet (`signoff/pending`).
 corners and the I/Q pair's undrawn blocks, and CI prints it:
 
 - **input_p1db at ss_cold, out of reach.** The locked limits mark the row out of reach, so it stays
-  pending and printed with its best figure, -13.16 dBm at ss_cold (extracted, the CI run above). The
-  gain at ss_cold is 14.47 dB, 2.4 dB above ff_hot at 1.62 V, and the 1.62 V stack (M1's floor, the
+  pending and printed with its best figure, -13.16 dBm at ss_cold (extracted, the CI run of c4af07a).
+  It reads -13.21 dBm in the CI run above, after the mend of the gain at ff_hot with 1.62 V. The
+  gain at ss_cold is 14.54 dB, 2.4 dB above ff_hot at 1.62 V, and the 1.62 V stack (M1's floor, the
   switches' margin, two output swings and the load source's saturation) holds about 13.2 dB there. The
   one lever found, M1 at about 0.7 of its current at −40 °C, takes the bleed to about 57%, away from the
   bleed of about 70% that the design centres on. The design notes give the attempts and the bound, and
   `doc/out_of_reach/` holds a record of each.
 - **crossing_slow_hot_low_passives.** At the slow process and 85 °C with low resistors and capacitors,
-  a crossing that the locked corners do not reach, the gain is 11.42 dB at 1.62 V and 11.92 dB at
-  1.98 V (`make crossings` on d5b7010, every block extracted, run outside CI). It waits for a smaller
+  a crossing that the locked corners do not reach, the gain is 11.49 dB at 1.62 V and 12.00 dB at
+  1.98 V (`make crossings` on 8c76313, every block extracted, run outside CI). It waits for a smaller
   gain spread.
 - **crossing_slow_cold_low_passives_p1db, crossing_fast_hot_high_passives_p1db,
   crossing_fast_cold_high_passives_p1db.** Compression at 1.62 V misses -12 dBm at three crossings
-  (`make crossings` on d5b7010): -12.21 dBm at ss, −40 °C and low passives, -12.61 dBm at ff, 85 °C and
-  high passives, and -13.72 dBm at ff, −40 °C and high passives. Each has more gain than its
+  (`make crossings` on 8c76313): -12.24 dBm at ss, −40 °C and low passives, -12.62 dBm at ff, 85 °C and
+  high passives, and -13.78 dBm at ff, −40 °C and high passives. Each has more gain than its
   temperature's stack can carry, as at ss_cold, and is listed, not mended.
 - **iq_pair_layout.** The I/Q pair's divider, buffers and splitter are not drawn yet, so its
   configuration simulates them on their schematics beside the core's extracted blocks.
@@ -171,16 +175,16 @@ tt, ss_hot and ff_hot (the CI run above):
 |---|---|---|---|---|
 | gm_stage | gm_stage_divider, RF at the M1 gates over RF at the pins | 0.55 to 0.60 | 0.573 to 0.595 | 2712 µm² |
 | bleed | bleed_drain_capacitance at one drain (fF) | ≤ 40 | 37.0 to 38.6 | 807 µm² |
-| quad | quad_load_pole with the quad held switched (MHz) | ≥ 80 | 91.1 to 127.2 | 14095 µm² |
+| quad | quad_load_pole with the quad held switched (MHz) | ≥ 80 | 88.7 to 124.6 | 14146 µm² |
 | if_buffer | if_buffer_bandwidth, follower into 2 pF from the quad's drive (MHz) | ≥ 200 | 361.7 to 426.1 | 3114 µm² |
-| bias | bias_wake, last of vg, vbl, vlo and vbn within 1% after en rises (ns) | ≤ 400 | 274.5 to 355.9 | 14407 µm² |
+| bias | bias_wake, last of vg, vbl, vlo and vbn within 1% after en rises (ns) | ≤ 400 | 269.5 to 349.5 | 14407 µm² |
 
 The quad's configuration also plants a layout slip, one switch's drains strapped to the wrong output
 (`tests/faults/quad_drain_swap.patch`), which its LVS catches. The models configuration plants three
 faults. A reference diode drawn at a tenth of its width, in the schematic and the layout alike
 (`tests/faults/reference_diode_width.patch`), is caught by the supply testbench. The reference clamp of
 the power-down switches left out of both (`tests/faults/iref_clamp_missing.patch`) keeps every mirror on
-iref running with en low, 193 to 261 µA over the corners, and the sleep row catches it. Both rebuild the bias block's
+iref running with en low, 182 to 247 µA over the corners, and the sleep row catches it. Both rebuild the bias block's
 extraction before the row runs. A top-level slip that wires the core's negative LO input to the positive
 LO pin (`tests/faults/lo_phase_swap.patch`) is caught by model_gain, because the model's block runs
 simulate the core and cannot see it. The I/Q pair's configuration plants its own fault (The I/Q pair,
@@ -190,9 +194,9 @@ above).
 
 `make release` runs `signoff run CONFIG --release` on every configuration in `signoff/`, under which
 an open item fails unless the locked limits mark it out of reach. It was run on commit 0e4bb19, in a
-clean clone (539 s). The single mixer's circuit has not changed since. The I/Q pair's configuration
-came later and has not been run under the release bars, and its undrawn blocks stand in the pending
-list.
+clean clone (539 s). The single mixer's load sources, RL and quad gate pedestal have changed since
+(fc91029), and the release run was not repeated on them. The I/Q pair's configuration came later and
+has not been run under the release bars, and its undrawn blocks stand in the pending list.
 
 | Configuration | Verdict |
 |---|---|
@@ -273,13 +277,14 @@ transient about half again as costly (design notes, the IF buffer and bias block
 | the n+ pedestal (withdrawn) on the folded extraction, dca1e63 | 330 s for the whole `.ci/run`, of which `make check` took 325 s and the models configuration's spec group 185 s, on an otherwise idle machine |
 | revision 3 on the folded extraction with the storing model, 3124319 | 343 s for the whole `.ci/run`, of which `make check` took 339 s and the models configuration's spec group 203 s, on an otherwise idle machine |
 | the same circuit with the documents, records and pending list of 3124319's results, 17a6b54 | 356 s for the whole `.ci/run`, of which `make check` took 351 s and the models configuration's spec group 200 s |
-| the power-down mode with the sleep and wake benches and a third fault, every block extracted, c4af07a (the results above) | 715 s for the whole `.ci/run`, of which the models configuration's spec group took 429 s and its faults 121 s, on an otherwise idle machine |
+| the power-down mode with the sleep and wake benches and a third fault, every block extracted, c4af07a | 715 s for the whole `.ci/run`, of which the models configuration's spec group took 429 s and its faults 121 s, on an otherwise idle machine |
 | the same circuit with the documents, records, pending list and release verdicts above, 0a90c39 | 516 s for the whole `.ci/run`, of which the models configuration's spec group took 296 s and its faults 84 s, with the same figures to every printed digit; no other job ran in either run, and the difference between the two was not traced |
 | the I/Q pair with its own configuration, run side by side with the others, ce77e56 | 1690 s for the whole `.ci/run`, of which the pair's spec group took 1439 s and its fault 142 s, over the 20 minutes that CI aims at with the pair |
 | the pair on KLU with its start-up rows at a 10 MHz IF, df5f041 | failed: the single mixer's noise bench on KLU, which has no noise analysis, and the pair's sleep deck without its IF; a second clone's CI shared the machine for its first 40 s |
-| the same with the single mixer back on Sparse 1.3, 62e546c (the pair's results above) | 1193 s for the whole `.ci/run`, of which the single mixer's spec group took 607 s and the pair's 964 s, side by side; the single mixer's figures match those of c4af07a in the table above to every digit shown |
+| the same with the single mixer back on Sparse 1.3, 62e546c | 1193 s for the whole `.ci/run`, of which the single mixer's spec group took 607 s and the pair's 964 s, side by side; the single mixer's figures match those of c4af07a in the table above to every digit shown |
 | the same circuit with the pair's documents, band-edge runs and plot, d754af4 | 962 s for the whole `.ci/run`, of which the single mixer's spec group took 506 s and the pair's 789 s, with the same figures as 62e546c to every printed digit; the spread between these two runs was not traced |
 | the pair's sources shared between its fixture and lock deck, with the documents' run labels, 0b11270 | 1079 s for the whole `.ci/run`, of which the single mixer's spec group took 569 s and the pair's 882 s, with the same figures as 62e546c to every printed digit |
+| the gain testbench at a 6 ps step with reltol 1e-4, the load sources at 52 uA, RL 2.5% longer and the quad gate pedestal 10 mV lower, fc91029 (the results above) | 1121 s for the whole `.ci/run`, of which the single mixer's spec group took 792 s and the pair's 942 s, side by side |
 
 ## Pins
 
@@ -290,7 +295,7 @@ transient about half again as costly (design notes, the IF buffer and bias block
 | lop, lon | input | LO, 2.44 GHz, 0.8 V peak-to-peak differential from 50 Ω per side, AC-coupled inside |
 | ifp, ifn | output | IF, each into 2 pF |
 | iref | input | 50 µA at 27 °C sourced into the pin, proportional to 1/R of res_high_po |
-| en | input | enable, 1.8 V CMOS, high for on; low powers the mixer down to 0.017 µA at tt (extracted, the CI run of c4af07a), while the reference current still flows into iref |
+| en | input | enable, 1.8 V CMOS, high for on; low powers the mixer down to 0.017 µA at tt (extracted, the CI run of fc91029), while the reference current still flows into iref |
 
 The I/Q pair's pins (rfp, rfn, lo2p, lo2n, ifip, ifin, ifqp, ifqn, iref, en, vdd, vss) are in the
 datasheet's section on the pair.
