@@ -17,14 +17,14 @@ xmrq irefq irefq 0 0 sky130_fd_pr__nfet_01v8 w=80 l=1 nf=4 ad=11.6 as=17.4 pd=81
 * quads held at their operating point
 * Each side sinks the mean quad current, the gate level sits at the bias block's vlo, and both outputs
 * are held at the common-mode loop's reference with the load sources off.
-vlo vlo 0 0.95
+vlo vlo 0 0.94
 vout outh 0 {(vdd + 0.39)/2}
 xquadi loip loin vlo vlo vdd dpi dni outh outh vdd 0 quad
 xquadq loqp loqn vlo vlo vdd dpq dnq outh outh vdd 0 quad
-idpi dpi 0 0.74m
-idni dni 0 0.74m
-idpq dpq 0 0.74m
-idnq dnq 0 0.74m
+idpi dpi 0 0.66m
+idni dni 0 0.66m
+idpq dpq 0 0.66m
+idnq dnq 0 0.66m
 
 .control
 set num_threads=1
