@@ -399,7 +399,7 @@ The divider holds its lock at 4.56 and 5.21 GHz of input, 5% outside the band on
 nominal drive and 3 dB below it, at every corner: the phase of its output against half the input drifts
 by at most 0.011 deg between two windows of 100 output periods, with the quads held at their operating
 point. The divider's output is 0.29 to 0.40 V peak differential there, least at ss_hot, 5.21 GHz and 3 dB
-below the nominal drive, where the LO at the held quads' gates falls to 0.335 V.
+below the nominal drive, where the LO at the held quads' gates falls to 0.336 V.
 
 The LO at the gates falls with frequency, because the buffers' output pole sits near 2 GHz. At ss_hot,
 one-corner runs of the iq bench at the band's ends (``signoff sim signoff/islbleed_iq.toml iq --corner

@@ -37,7 +37,7 @@ schematics.
 ## Results
 
 Every figure below is from `signoff run signoff/islbleed.toml` in the clean-clone CI run of commit
-fc91029 (`.ci/run`, wall time in the table under Setting up). The circuit is revision 3 with the
+7345368 (`.ci/run`, wall time in the table under Setting up). The circuit is revision 3 with the
 power-down mode, the quad gate level at 90 uA, and the load sources, RL and quad gate pedestal set for
 the gain at ff_hot with 1.62 V (design notes, gain at the fast, hot, low-supply corner). Every block is
 simulated from the project's folded extraction of its layout (`make extract`, capacitance only), with
@@ -106,7 +106,7 @@ core, the divider and the buffers their own copy of iref. Every block takes en.
 ```
 
 `signoff/islbleed_iq.toml` holds the pair's rows, which are the project's own, at the single mixer's four
-corners. The figures below are from its run in the clean-clone CI run of fc91029 (1121 s for the
+corners. The figures below are from its run in the clean-clone CI run of 7345368 (1151 s for the
 whole `.ci/run`, table under Setting up). The core's five
 blocks are simulated from their folded extraction and the divider, buffers and splitter from their
 schematics, with estimated wire loads between the blocks, so each row reads "met on the schematic". The
@@ -195,7 +195,7 @@ above).
 `make release` runs `signoff run CONFIG --release` on every configuration in `signoff/`, under which
 an open item fails unless the locked limits mark it out of reach. It was run on commit 0e4bb19, in a
 clean clone (539 s). The single mixer's load sources, RL and quad gate pedestal have changed since
-(fc91029), and the release run was not repeated on them. The I/Q pair's configuration came later and
+(bb67957), and the release run was not repeated on them. The I/Q pair's configuration came later and
 has not been run under the release bars, and its undrawn blocks stand in the pending list.
 
 | Configuration | Verdict |
@@ -284,7 +284,8 @@ transient about half again as costly (design notes, the IF buffer and bias block
 | the same with the single mixer back on Sparse 1.3, 62e546c | 1193 s for the whole `.ci/run`, of which the single mixer's spec group took 607 s and the pair's 964 s, side by side; the single mixer's figures match those of c4af07a in the table above to every digit shown |
 | the same circuit with the pair's documents, band-edge runs and plot, d754af4 | 962 s for the whole `.ci/run`, of which the single mixer's spec group took 506 s and the pair's 789 s, with the same figures as 62e546c to every printed digit; the spread between these two runs was not traced |
 | the pair's sources shared between its fixture and lock deck, with the documents' run labels, 0b11270 | 1079 s for the whole `.ci/run`, of which the single mixer's spec group took 569 s and the pair's 882 s, with the same figures as 62e546c to every printed digit |
-| the gain testbench at a 6 ps step with reltol 1e-4, the load sources at 52 uA, RL 2.5% longer and the quad gate pedestal 10 mV lower, fc91029 (the results above) | 1121 s for the whole `.ci/run`, of which the single mixer's spec group took 792 s and the pair's 942 s, side by side |
+| the gain testbench at a 6 ps step with reltol 1e-4, the load sources at 52 uA, RL 2.5% longer and the quad gate pedestal 10 mV lower, fc91029 | 1121 s for the whole `.ci/run`, of which the single mixer's spec group took 792 s and the pair's 942 s, side by side |
+| the documents of fc91029's results and the lock bench's held quads at the new quad current and gate level, 7345368 (the results above) | 1151 s for the whole `.ci/run`, of which the single mixer's spec group took 778 s and the pair's 948 s, with the same figures as fc91029 to every printed digit except the divider's lock drift, which moved in the fourth decimal |
 
 ## Pins
 
@@ -295,7 +296,7 @@ transient about half again as costly (design notes, the IF buffer and bias block
 | lop, lon | input | LO, 2.44 GHz, 0.8 V peak-to-peak differential from 50 Ω per side, AC-coupled inside |
 | ifp, ifn | output | IF, each into 2 pF |
 | iref | input | 50 µA at 27 °C sourced into the pin, proportional to 1/R of res_high_po |
-| en | input | enable, 1.8 V CMOS, high for on; low powers the mixer down to 0.017 µA at tt (extracted, the CI run of fc91029), while the reference current still flows into iref |
+| en | input | enable, 1.8 V CMOS, high for on; low powers the mixer down to 0.017 µA at tt (extracted, the CI run of 7345368), while the reference current still flows into iref |
 
 The I/Q pair's pins (rfp, rfn, lo2p, lo2n, ifip, ifin, ifqp, ifqn, iref, en, vdd, vss) are in the
 datasheet's section on the pair.
