@@ -113,10 +113,11 @@ bias        mirrors, M1 replica for vg, MPL replica for vbl, bleed replica for  
             power-down switches
 ==========  ========================================================================  ====================
 
-The currents are from the schematic's operating point at tt with the LO at rest. With the LO running the
+The currents are from the schematic's operating point at tt with the LO at rest (the supply testbench's
+deck of fc91029 run to its operating point outside the project). With the LO running the
 quad current is 0.66 mA a side (extracted, tt). The bias block takes 0.42 mA at tt (operating point of
 the block alone with its outputs held at the reference level, 415.6 uA on the schematic and 415.7 uA
-extracted, run outside the project), above the 0.35 mA of its budget, because the vg line runs at about
+extracted, run outside the project on fc91029), above the 0.35 mA of its budget, because the vg line runs at about
 100 uA and the quad gate level at 90 uA for their start-up speed.
 
 Every block is drawn, and the blocks are shown below in the kit's layer colours. The M1 pair is

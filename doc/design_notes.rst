@@ -926,19 +926,21 @@ circuit of 08b4b60, extracted). The 0.05 dB of margin that the documents gave wa
 the row conversion_gain_fast_low_supply was missed, and at 4 ps it reads under 12 dB on the circuit of
 that commit. The gain testbench now steps at 6 ps with reltol 1e-4. On the circuit built below, halving
 that step moves the gain by 0.003 to 0.004 dB at tt, ss_hot, and tt and ff_hot with 1.62 V (one-corner
-runs at 6 and 3 ps on bb67957), and a 6 ps run costs about two thirds of a 4 ps one. The p1db testbench at 4 ps
-gives -11.936 dBm at ss_hot against -11.926 dBm at 20 ps, because P1dB is a ratio of two gains at one
-step, so it stays at 20 ps. So do the function and wake testbenches, whose rows hold by more than
+runs at 6 and 3 ps on bb67957), and a 6 ps run costs about two thirds of a 4 ps one. On the circuit of
+08b4b60 the p1db testbench at 4 ps gives -11.936 dBm at ss_hot against -11.926 dBm at 20 ps (one-corner
+runs, extracted), because P1dB is a ratio of two gains at one step, so it stays at 20 ps. So do the function and wake testbenches, whose rows hold by more than
 0.6 dB.
 
 The cause in the circuit is the one given under crossed corners: RL at its low resistor corner and the
 switching efficiency at its hot value at the lowest supply. The follower was examined first, because it
-sits after the compression. It loses 1.7 dB at that corner, where its body effect and its drain
-conductance at 0.55 V of Vds each take about a tenth of its gm. Alone with an ideal sink at that corner,
-native followers of other widths, lengths and currents lose 1.41 to 1.51 dB against 1.43 dB for the
-present one, so no lever was found in it. Nor was one found in M1's length, where L 0.18 gives the most
-gm over gds for its gate capacitance. The changes below were then run as one-corner sign-off runs on trial copies, extracted,
-with the gain on the 4 ps testbench and P1dB on the p1db testbench.
+sits after the compression. It loses 1.7 dB at that corner in the 4 ps run on 08b4b60 (extracted), where
+its body effect and its drain conductance at 0.55 V of Vds each take about a tenth of its gm (operating
+point of the same deck). Alone with an ideal sink at that corner, native followers of other widths,
+lengths and currents lose 1.41 to 1.51 dB against 1.43 dB for the present one (device decks on the kit's
+models, run outside the project), so no lever was found in it. Nor was one found in M1's length, where
+L 0.18 gives the most gm over gds for its gate capacitance (single-finger sweeps at 85 C and 27 C, run
+outside the project). The changes below were then run as one-corner sign-off runs on trial copies of
+08b4b60 with the 4 ps gain testbench, extracted, and P1dB on the p1db testbench.
 
 =================================================  ==============  ===========  ===========
 Change from revision 3                             Gain at ff_hot  P1dB at      P1dB at

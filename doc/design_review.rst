@@ -665,7 +665,7 @@ The gain testbench's step
      - Fix
      - Covered by
    * - G1
-     - At 20 ps the gain testbench read 0.05 dB high, hiding 11.99 dB at ff, 1.62 V, 85 C, low passives.
+     - The 20 ps gain step read 0.05 dB high, hiding 11.99 dB at ff, 1.62 V, 85 C, low passives.
      - Blocks a row
      - 6 ps step, vbl 52 uA, RL 2.5% longer, pedestal -10 mV
-     - CI of fc91029
+     - CI of fc91029, extracted

@@ -37,7 +37,7 @@ schematics.
 ## Results
 
 Every figure below is from `signoff run signoff/islbleed.toml` in the clean-clone CI run of commit
-7345368 (`.ci/run`, wall time in the table under Setting up). The circuit is revision 3 with the
+7345368 (`.ci/run`, 1151 s, table under Setting up). The circuit is revision 3 with the
 power-down mode, the quad gate level at 90 uA, and the load sources, RL and quad gate pedestal set for
 the gain at ff_hot with 1.62 V (design notes, gain at the fast, hot, low-supply corner). Every block is
 simulated from the project's folded extraction of its layout (`make extract`, capacitance only), with
