@@ -5,9 +5,9 @@ islbleed downconverts a 2.44 GHz RF signal to a low IF in a double-balanced Gilb
 transconductor current is mostly bled past the switching quad. You get at least 12 dB of voltage
 conversion gain into a 2 pF baseband filter input at the four sign-off corners, which span 1.62 to
 1.98 V and -40 to 85 C, and the mixer draws 5.85 mA at tt. The input compression point is -12 dBm or
-more at tt, ss_hot and ff_hot and falls short of it at the slow, cold corner, where it is out of reach of
-this topology (see Open items). An enable pin powers the mixer down between bursts. Every block is
-drawn in SKY130. A Verilog-A model of the mixer, with its parameters taken from block simulations at each corner, covers
+more at tt, ss_hot and ff_hot and falls short of it at 1.62 V and -40 C, with the slow, typical and fast
+processes, where it is out of reach of this topology (see Open items). An enable pin powers the mixer
+down between bursts. Every block is drawn in SKY130. A Verilog-A model of the mixer, with its parameters taken from block simulations at each corner, covers
 the records that are too long for transistor simulation. A second top level, ``islbleed_iq``, pairs two
 mixer cores in quadrature behind their own LO divider (see I/Q pair).
 
@@ -29,7 +29,9 @@ Pin         Direction  Function
 ==========  =========  ===========================================================================
 vdd, vss    supply     1.62 to 1.98 V. vss is also the substrate.
 rfp, rfn    input      RF, 2.40 to 2.48 GHz, from 50 ohm per side. AC-coupled inside.
-lop, lon    input      LO, 0.8 V peak-to-peak differential from 50 ohm per side. AC-coupled inside.
+lop, lon    input      LO, 0.8 V peak-to-peak differential open-circuit, 0.2 V peak a side behind 50
+                       ohm; a larger drive raises the gain and lowers the compression point.
+                       AC-coupled inside.
 ifp, ifn    output     IF, each into 2 pF, at 1.00 V common mode at tt (model bench, extracted).
 iref        input      50 uA at 27 C sourced into the pin, proportional to 1/R of res_high_po.
 en          input      Enable, 1.8 V CMOS, high for on. Pull it low to power the mixer down.
@@ -51,8 +53,9 @@ common-mode loop compares the mean of the quad outputs with a reference halfway 
 and VDD, and trims the bleed through its gate line vbp. The quad current is therefore set by the load
 current source's current and RL's drop.
 
-The gain rises with the LO amplitude, and from 0.8 V peak-to-peak differential up it is within 0.6 dB of
-its value at 1.6 V (model, ``make records`` on bb67957 at tt).
+The gain rises with the LO amplitude. The model is held to the transistors at the 0.8 V drive only, and
+the transistors' gain falls faster than the model's below it, so don't use the curve below to set the
+drive.
 
 .. image:: gain_vs_lo.png
 
@@ -305,7 +308,8 @@ and runs the two-tone IIP3 on the transistors as well. The results are in ``doc/
 Record                                             Result
 =================================================  ===================================================
 Gain against LO, 0.4 to 1.6 V peak-to-peak         12.20, 13.67, 14.26, 14.53, 14.67, 14.75, 14.80 dB
-differential at the source (RF -40 dBm), model     at 0.4, 0.6, 0.8, 1.0, 1.2, 1.4, 1.6 V
+differential at the source (RF -40 dBm), model,    at 0.4, 0.6, 0.8, 1.0, 1.2, 1.4, 1.6 V
+not held to the transistors away from 0.8 V
 Input P1dB against RF frequency, LO 5 MHz below,   -11.40, -11.39, -11.38, -11.38, -11.37 dBm
 model                                              at 2.40, 2.42, 2.44, 2.46, 2.48 GHz
 IIP3, two tones at 2.445 and 2.446 GHz, LO         -1.88, -1.49, -1.42 dBm extrapolated from tones of
@@ -336,7 +340,9 @@ Pin                         Direction  Function
 vdd, vss                    supply     1.62 to 1.98 V. vss is also the substrate.
 rfp, rfn                    input      RF, 2.40 to 2.48 GHz, from 50 ohm per side, to both cores.
 lo2p, lo2n                  input      Twice the LO, 4.80 to 4.96 GHz, 0.8 V peak-to-peak differential
-                                       from 50 ohm per side. AC-coupled inside.
+                                       open-circuit, 0.2 V peak a side behind 50 ohm; a larger drive
+                                       raises the gain and lowers the compression point. AC-coupled
+                                       inside.
 ifip, ifin, ifqp, ifqn      output     I and Q IF, each into 2 pF.
 iref                        input      50 uA, as for the single mixer.
 en                          input      Enable of both cores, the divider, the buffers and the splitter.
@@ -425,12 +431,15 @@ which holds iref at 14 to 23 mV. The quad current settles within 1% 329 to 463 n
 Open items
 ----------
 
-The input compression point is out of reach at ss_cold: -13.21 dBm there (extracted) against -12 dBm,
-and -13.16 dBm at best, in the CI run of c4af07a before the gain at ff_hot with 1.62 V was mended
-(design notes). The 1.62 V stack holds about 13.2 dB of gain at ss_cold, which has 14.54 dB because the
-gain spreads 2.4 dB over the 1.62 V cases, and the one lever found (M1 at about 0.7 of its current at
--40 C) would take the bleed to about 57%, away from the share that the design centres on. The locked
-limits mark the row out of reach, and it stays printed as unmet with its best figure. Outside the
+The input compression point falls short of -12 dBm at 1.62 V and -40 C, with the slow, typical and fast
+processes. At ss_cold it is -13.21 dBm (extracted), and -13.16 dBm at best, in the CI run of c4af07a
+before the gain at ff_hot with 1.62 V was mended (design notes). The 1.62 V stack holds about 13.2 dB of
+gain at ss_cold, which has 14.54 dB because the gain spreads 2.4 dB over the 1.62 V cases, and the one
+lever found (M1 at about 0.7 of its current at -40 C) would take the bleed to about 57%, away from the
+share that the design centres on. The typical and fast processes at 1.62 V and -40 C, each with its own
+resistors and capacitors, have more gain than that stack carries as well; they are not among the locked
+corners or the crossings below, so no run of the project gives their figures. The locked limits mark
+the row out of reach, and it stays printed as unmet with its best figure. Outside the
 locked corners (``make crossings`` on 8c76313, extracted), the gain misses 12 dB at the slow process,
 85 C and 1.62 V with low resistors and capacitors (11.49 dB) and reaches 12.00 dB there at 1.98 V, and
 with a 1.62 V supply P1dB is -12.24 dBm at the slow process, -40 C and low passives, -12.62 dBm at the

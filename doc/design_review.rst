@@ -669,3 +669,21 @@ The gain testbench's step
      - Blocks a row
      - 6 ps step, vbl 52 uA, RL 2.5% longer, pedestal -10 mV
      - CI of fc91029, extracted
+
+The documents' LO drive and compression corners
+-----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Pins read 0.8 Vpp from 50 ohm; the LO record read as the transistors'; cold P1dB named ss_cold only.
+     - Misleads users
+     - Open-circuit drive stated, record marked model only, tt and ff named
+     - Documents only, no run

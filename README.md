@@ -52,7 +52,7 @@ compression testbench, whose P1dB at ss_hot agrees with a 4 ps run within 0.01 d
 | function, gain from a supply ramp (dB) | ≥ 12 | 13.75 | 12.64 | 14.57 | 12.69 | met |
 | conversion_gain (dB) | ≥ 12 | 13.71 | 12.61 | 14.54 | 12.65 | met |
 | if_bandwidth (MHz) | ≥ 20 | 86.6 | 70.8 | 77.3 | 99.9 | met |
-| input_p1db (dBm) | ≥ −12 | -11.48 | -11.92 | -13.21 | -9.97 | met at tt, ss_hot and ff_hot; out of reach at ss_cold, pending |
+| input_p1db (dBm) | ≥ −12 | -11.48 | -11.92 | -13.21 | -9.97 | met at tt, ss_hot and ff_hot; short at 1.62 V and −40 °C with the slow, typical and fast processes; out of reach at ss_cold, pending |
 | input_noise, estimate (nV/√Hz) | ≤ 10 | 7.02 |  |  |  | met |
 | input_noise_stretch, estimate (nV/√Hz) | ≤ 6 | 7.02 |  |  |  | missed (stretch) |
 | supply_current (mA) | ≤ 6 | 5.85 |  |  |  | met |
@@ -146,14 +146,17 @@ pair). The divider, buffers and splitter are not drawn yet (`signoff/pending`).
 `signoff/pending` lists one row of the specification, the project's own items from the crossed
 corners and the I/Q pair's undrawn blocks, and CI prints it:
 
-- **input_p1db at ss_cold, out of reach.** The locked limits mark the row out of reach, so it stays
-  pending and printed with its best figure, -13.16 dBm at ss_cold (extracted, the CI run of c4af07a).
+- **input_p1db at 1.62 V and −40 °C, out of reach.** Compression falls short of −12 dBm at 1.62 V and
+  −40 °C with the slow, typical and fast processes. The locked limits mark the row out of reach, so it
+  stays pending and printed with its best figure, -13.16 dBm at ss_cold (extracted, the CI run of c4af07a).
   It reads -13.21 dBm in the CI run above, after the mend of the gain at ff_hot with 1.62 V. The
   gain at ss_cold is 14.54 dB, 2.4 dB above ff_hot at 1.62 V, and the 1.62 V stack (M1's floor, the
   switches' margin, two output swings and the load source's saturation) holds about 13.2 dB there. The
   one lever found, M1 at about 0.7 of its current at −40 °C, takes the bleed to about 57%, away from the
-  bleed of about 70% that the design centres on. The design notes give the attempts and the bound, and
-  `doc/out_of_reach/` holds a record of each.
+  bleed of about 70% that the design centres on. The typical and fast processes at 1.62 V and −40 °C,
+  each with its own resistors and capacitors, also have more gain than that stack carries; they are not
+  among the locked corners or the crossings, so no run of the project gives their figures. The design
+  notes give the attempts and the bound, and `doc/out_of_reach/` holds a record of each.
 - **crossing_slow_hot_low_passives.** At the slow process and 85 °C with low resistors and capacitors,
   a crossing that the locked corners do not reach, the gain is 11.49 dB at 1.62 V and 12.00 dB at
   1.98 V (`make crossings` on 8c76313, every block extracted, run outside CI). It waits for a smaller
@@ -293,7 +296,7 @@ transient about half again as costly (design notes, the IF buffer and bias block
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V; vss is also the substrate |
 | rfp, rfn | input | RF from 50 Ω per side, AC-coupled inside |
-| lop, lon | input | LO, 2.44 GHz, 0.8 V peak-to-peak differential from 50 Ω per side, AC-coupled inside |
+| lop, lon | input | LO, 2.44 GHz, 0.8 V peak-to-peak differential open-circuit, 0.2 V peak a side behind 50 ohm; a larger drive raises the gain and lowers the compression point. AC-coupled inside |
 | ifp, ifn | output | IF, each into 2 pF |
 | iref | input | 50 µA at 27 °C sourced into the pin, proportional to 1/R of res_high_po |
 | en | input | enable, 1.8 V CMOS, high for on; low powers the mixer down to 0.017 µA at tt (extracted, the CI run of 7345368), while the reference current still flows into iref |
