@@ -432,8 +432,8 @@ Open items
 ----------
 
 The input compression point falls short of -12 dBm at 1.62 V and -40 C, with the slow, typical and fast
-processes. At ss_cold it is -13.21 dBm (extracted), and -13.16 dBm at best, in the CI run of c4af07a
-before the gain at ff_hot with 1.62 V was mended (design notes). The 1.62 V stack holds about 13.2 dB of
+processes. At ss_cold it is -13.21 dBm (extracted, the CI run of 7345368), and -13.16 dBm at best
+(extracted, the CI run of c4af07a, before the gain at ff_hot with 1.62 V was mended; design notes). The 1.62 V stack holds about 13.2 dB of
 gain at ss_cold, which has 14.54 dB because the gain spreads 2.4 dB over the 1.62 V cases, and the one
 lever found (M1 at about 0.7 of its current at -40 C) would take the bleed to about 57%, away from the
 share that the design centres on. The typical and fast processes at 1.62 V and -40 C, each with its own

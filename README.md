@@ -289,7 +289,7 @@ transient about half again as costly (design notes, the IF buffer and bias block
 | the pair's sources shared between its fixture and lock deck, with the documents' run labels, 0b11270 | 1079 s for the whole `.ci/run`, of which the single mixer's spec group took 569 s and the pair's 882 s, with the same figures as 62e546c to every printed digit |
 | the gain testbench at a 6 ps step with reltol 1e-4, the load sources at 52 uA, RL 2.5% longer and the quad gate pedestal 10 mV lower, fc91029 | 1121 s for the whole `.ci/run`, of which the single mixer's spec group took 792 s and the pair's 942 s, side by side |
 | the documents of fc91029's results and the lock bench's held quads at the new quad current and gate level, 7345368 (the results above) | 1151 s for the whole `.ci/run`, of which the single mixer's spec group took 778 s and the pair's 948 s, with the same figures as fc91029 to every printed digit except the divider's lock drift, which moved in the fourth decimal |
-| the documents' compression corners, LO record and LO drive, 3d885bc | 1158 s for the whole `.ci/run`, of which the single mixer's spec group took 768 s and the pair's 953 s, with the same verdicts and the same gain and P1dB at the four corners as 7345368 to every printed digit; its other figures were not compared |
+| the documents' compression corners, LO record and LO drive, 3d885bc | 1158 s for the whole `.ci/run`, of which the single mixer's spec group took 768 s and the pair's 953 s, with the same verdicts as 7345368 and the same figures in both results tables above to every printed digit |
 
 ## Pins
 
